@@ -1,0 +1,50 @@
+# kohstep controller build
+
+LOGIC_TOP     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+LOGIC_BUILD   := $(LOGIC_TOP)/build/logic
+LOGIC_GOAL    := $(.DEFAULT_GOAL)
+
+PDK_ROOT      ?= /opt/pdk
+LOGIC_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_RTL     := $(LOGIC_TOP)/rtl/lna_ctrl.sv
+LOGIC_NETLIST := $(LOGIC_BUILD)/lna_ctrl.v
+LOGIC_VVP     := $(LOGIC_BUILD)/lna_ctrl.vvp
+LOGIC_WALK    := $(LOGIC_BUILD)/ctrl_walk
+
+.PHONY: synth cosim ctrl-walk
+
+synth: $(LOGIC_NETLIST)
+
+cosim: $(LOGIC_VVP)
+
+# Synthesise on sky130_fd_sc_hd
+# TMPDIR is set because abc can hang on a long temporary path.
+$(LOGIC_NETLIST): $(LOGIC_RTL) $(LOGIC_TOP)/logic/synth.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	@echo "synth: $(LOGIC_RTL) -> $@"
+	cd $(LOGIC_BUILD) && TMPDIR=/tmp LOGIC_RTL=$(LOGIC_RTL) LOGIC_NETLIST=$@ \
+	  LOGIC_STAT=$(LOGIC_BUILD)/stat.txt LOGIC_LIBERTY=$(LOGIC_LIBERTY) \
+	  yosys -q -l $(LOGIC_BUILD)/synth.log -c $(LOGIC_TOP)/logic/synth.tcl
+	@grep -E "cells$$|Chip area" $(LOGIC_BUILD)/stat.txt
+
+# Compile the netlist for d_cosim
+$(LOGIC_VVP): $(LOGIC_NETLIST) $(LOGIC_TOP)/logic/lna_ctrl_cosim.v
+	@echo "cosim: $(LOGIC_NETLIST) -> $@"
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s lna_ctrl_cosim -o $@ \
+	  $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
+	  $(LOGIC_NETLIST) $(LOGIC_TOP)/logic/lna_ctrl_cosim.v
+
+# Run the walk deck outside signoff
+# Plain ngspice does not expand $ROOT in the d_cosim path, so the deck and the
+# subcircuit are copied with the project path written in, as signoff does.
+ctrl-walk: $(LOGIC_VVP)
+	@mkdir -p $(LOGIC_WALK)
+	sed 's|$$ROOT|$(LOGIC_TOP)|g' $(LOGIC_TOP)/spice/lna_ctrl_cosim.spice > $(LOGIC_WALK)/lna_ctrl_cosim.spice
+	sed -e 's|$$ROOT|$(LOGIC_TOP)|g' -e 's|^\.include \.\./\.\./spice/|.include |' \
+	  $(LOGIC_TOP)/benches/blocks/ctrl_walk.sp > $(LOGIC_WALK)/ctrl_walk.sp
+	cd $(LOGIC_WALK) && ngspice -b ctrl_walk.sp > ctrl_walk.log 2>&1
+	@grep -E "^pulse|^ctrl_walk" $(LOGIC_WALK)/ctrl_walk.log
+	@grep -q "^ctrl_walk_errors = 0$$" $(LOGIC_WALK)/ctrl_walk.log
+
+.DEFAULT_GOAL := $(LOGIC_GOAL)
