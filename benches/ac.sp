@@ -1,12 +1,98 @@
-* ac trial
-Vdd vdd 0 {vdd}
-Vin in 0 dc 0.6 ac 1
-X1 vdd 0 in out lna_core
+* kohstep ac bench
+.include spice/kohstep.spice
+.param ghg=1 g9=0 g18=0 byp=0
+
+* supply through bond wires
+Vdd vdd_pin 0 {vdd}
+Lvdd vdd_pin vdd 1n
+Lvss vss 0 0.3n
+
+* source and package
+Vs src 0 dc 0 ac 2
+Rs src p1 50 noisy=0
+C2 p1 0 0.25p
+Lpk p1 p2 2n
+Rpk p2 p3 0.21
+C1 p3 0 0.3p
+Cpad rfin vss 100f
+Cesd rfin vss 150f
+Rbond p3 rfin 0.01
+
+* static control lines through kit buffers
+Vh lvh 0 {vdd}
+XBh1 ghg_in vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
+XBh2 g9_in vss vss vdd vdd g9 sky130_fd_sc_hd__buf_2
+XBh3 g18_in vss vss vdd vdd g18 sky130_fd_sc_hd__buf_2
+XBh4 byp_in vss vss vdd vdd bypl sky130_fd_sc_hd__buf_2
+XBh5 bypb_in vss vss vdd vdd bypb sky130_fd_sc_hd__buf_2
+XBh6 ben_in vss vss vdd vdd ben sky130_fd_sc_hd__buf_2
+XBh7 buf_in vss vss vdd vdd buf sky130_fd_sc_hd__buf_2
+XBh8 vss vss vss vdd vdd brk sky130_fd_sc_hd__buf_2
+XBh9 vss vss vss vdd vdd den sky130_fd_sc_hd__buf_2
+Vghg ghg_in 0 {ghg*vdd}
+Vg9 g9_in 0 {g9*vdd}
+Vg18 g18_in 0 {g18*vdd}
+Vbyp byp_in 0 {byp*vdd}
+Vbypb bypb_in 0 {(1-byp)*vdd}
+Vben ben_in 0 {(1-byp)*vdd}
+Vbuf buf_in 0 {(1-byp)*vdd}
+
+* macro and mixer-input load
+X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
+Cbig out load 50p
+Rload load 0 200 noisy=0
+Cload load 0 0.5p
+Rdetp detp 0 10meg
+Cdetp detp 0 20p
+Rdetn detn 0 10meg
+Cdetn detn 0 20p
+
 .control
-op
-print v(out)
-ac dec 10 1e6 1e9
-meas ac g find vdb(out) at=1e8
-echo "hg_gain_min_db = $&g"
+set num_threads=1
+set s11w = -100
+
+* run the four steps
+foreach st 0 1 2 3
+  if $st = 1
+    alterparam ghg=0
+    alterparam g9=1
+  end
+  if $st = 2
+    alterparam g9=0
+    alterparam g18=1
+  end
+  if $st = 3
+    alterparam g18=0
+    alterparam byp=1
+  end
+  reset
+  ac lin 69 170e6 850e6
+  let s11 = db(v(p1)-1)
+  let gain = db(v(load))
+  let sw = vecmax(s11)
+  let gmin = vecmin(gain)
+  let gmax = vecmax(gain)
+  meas ac g500 find gain at=500e6
+  set g500_$st = "$&g500"
+  set gmin_$st = "$&gmin"
+  set gmax_$st = "$&gmax"
+  set s11_$st = "$&sw"
+end
+
+* pick the worst and the differences
+let s11all = vector(4)
+let s11all[0] = $s11_0
+let s11all[1] = $s11_1
+let s11all[2] = $s11_2
+let s11all[3] = $s11_3
+let s11w = vecmax(s11all)
+let step9 = $g500_0 - $g500_1
+let step18 = $g500_0 - $g500_2
+echo "hg_gain_min_db = $gmin_0"
+echo "s11_max_db = $&s11w"
+echo "step9_db = $&step9"
+echo "step18_db = $&step18"
+echo "byp_gain_min_db = $gmin_3"
+echo "byp_gain_max_db = $gmax_3"
 .endc
 .end

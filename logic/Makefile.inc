@@ -36,13 +36,18 @@ $(LOGIC_VVP): $(LOGIC_NETLIST) $(LOGIC_TOP)/logic/lna_ctrl_cosim.v
 	  $(LOGIC_NETLIST) $(LOGIC_TOP)/logic/lna_ctrl_cosim.v
 
 # Run the walk deck outside signoff
-# Plain ngspice does not expand $ROOT in the d_cosim path, so the deck and the
-# subcircuit are copied with the project path written in, as signoff does.
+# Plain ngspice does not expand $$ROOT in the d_cosim path, so the deck and the
+# subcircuit are copied with the project path written in, and the models, the
+# kit cells and the temperature that signoff would supply are put in front.
 ctrl-walk: $(LOGIC_VVP)
 	@mkdir -p $(LOGIC_WALK)
 	sed 's|$$ROOT|$(LOGIC_TOP)|g' $(LOGIC_TOP)/spice/lna_ctrl_cosim.spice > $(LOGIC_WALK)/lna_ctrl_cosim.spice
-	sed -e 's|$$ROOT|$(LOGIC_TOP)|g' -e 's|^\.include \.\./\.\./spice/|.include |' \
-	  $(LOGIC_TOP)/benches/blocks/ctrl_walk.sp > $(LOGIC_WALK)/ctrl_walk.sp
+	{ echo "* kohstep controller walk at typical"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; \
+	  echo ".temp 27"; \
+	  sed -e '1d' -e 's|$$ROOT|$(LOGIC_TOP)|g' -e 's|^\.include \.\./\.\./spice/|.include |' \
+	    $(LOGIC_TOP)/benches/blocks/ctrl_walk.sp; } > $(LOGIC_WALK)/ctrl_walk.sp
 	cd $(LOGIC_WALK) && ngspice -b ctrl_walk.sp > ctrl_walk.log 2>&1
 	@grep -E "^pulse|^ctrl_walk" $(LOGIC_WALK)/ctrl_walk.log
 	@grep -q "^ctrl_walk_errors = 0$$" $(LOGIC_WALK)/ctrl_walk.log

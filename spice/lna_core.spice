@@ -25,7 +25,7 @@ XSg1 vb1 g_hg_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ gm near 110 mS at 9 mA
 
 * 9 dB input device behind its divider
-XC9a rfin g2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC9a rfin g2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC9b g2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRt2 core_out vb2 vss sky130_fd_pr__res_high_po w=1.41 l=80
 XRb2 vb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=600
@@ -34,8 +34,8 @@ XSg2 vb2 g_m9_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XM2 d1 g2 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.9 pd=317.4 ps=328
 
 * 18 dB input device behind its divider
-XC18a rfin g3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XC18b g3 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC18a rfin g3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC18b g3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRt3 core_out vb3 vss sky130_fd_pr__res_high_po w=1.41 l=80
 XRb3 vb3 vss vss sky130_fd_pr__res_high_po w=1.41 l=600
 XRg3 vb3 g3 vss sky130_fd_pr__res_high_po w=1.41 l=80
@@ -73,9 +73,9 @@ Cfb_bp nfb vss 0.6p $ estimate: bottom plate
 XRnfb nfb vss vss sky130_fd_pr__res_high_po w=1.41 l=80 $ DC path with every switch open
 XRf_hg nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=0.8
 XSf_hg mhg f_hg rfin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRf_9 nfb m9 vss sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRf_9 nfb m9 vss sky130_fd_pr__res_high_po w=2.85 l=0.8
 XSf_9 m9 f_m9 rfin vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XRf_18 nfb m18 vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+XRf_18 nfb m18 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XSf_18 m18 f_m18 rfin vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=63.48 ps=74.06
 
 * passive bypass

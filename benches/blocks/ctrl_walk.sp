@@ -1,9 +1,6 @@
 * kohstep controller walk from power-up in test mode
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/lna_ctrl_cosim.spice
-.temp 27
 
 * Tester timing
 .param vdd=1.8
