@@ -9,9 +9,9 @@ include logic/Makefile.inc
 test:
 	tclsh tests/meas/run.tcl
 
-# Run the benches at the typical corner
-typical:
-	signoff sim signoff/kohstep.toml ac --corner tt --samples 0
+# Run every bench at the typical corner and print the results
+typical: cosim
+	tclsh tools/typical.tcl
 
 # Run the whole sign-off
 signoff:

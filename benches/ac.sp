@@ -52,6 +52,9 @@ set num_threads=1
 set s11w = -100
 
 * run the four steps
+* The drain-source voltages of the active input device, the cascode and the
+* PMOS load print for each amplifying step (0 high gain, 1 and 2 the 9 and
+* 18 dB steps), from node voltages because signoff renumbers devices.
 foreach st 0 1 2 3
   if $st = 1
     alterparam ghg=0
@@ -66,6 +69,15 @@ foreach st 0 1 2 3
     alterparam byp=1
   end
   reset
+  if $st < 3
+    op
+    let vds_input = v(x1.xcore.d1)
+    let vds_cascode = v(x1.core_out) - v(x1.xcore.d1)
+    let vds_load = v(x1.xcore.spl) - v(x1.core_out)
+    echo "vds_input_{$st}_v = $&vds_input"
+    echo "vds_cascode_{$st}_v = $&vds_cascode"
+    echo "vds_load_{$st}_v = $&vds_load"
+  end
   ac lin 69 170e6 850e6
   let s11 = db(v(p1)-1)
   let gain = db(v(load))

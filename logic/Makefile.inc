@@ -11,8 +11,9 @@ LOGIC_RTL     := $(LOGIC_TOP)/rtl/lna_ctrl.sv
 LOGIC_NETLIST := $(LOGIC_BUILD)/lna_ctrl.v
 LOGIC_VVP     := $(LOGIC_BUILD)/lna_ctrl.vvp
 LOGIC_WALK    := $(LOGIC_BUILD)/ctrl_walk
+LOGIC_BENCH   := $(LOGIC_TOP)/tests/rtl/ctrl_tb.sv
 
-.PHONY: synth cosim ctrl-walk
+.PHONY: synth cosim ctrl-walk rtl-check gate-check
 
 synth: $(LOGIC_NETLIST)
 
@@ -51,5 +52,28 @@ ctrl-walk: $(LOGIC_VVP)
 	cd $(LOGIC_WALK) && ngspice -b ctrl_walk.sp > ctrl_walk.log 2>&1
 	@grep -E "^pulse|^ctrl_walk" $(LOGIC_WALK)/ctrl_walk.log
 	@grep -q "^ctrl_walk_errors = 0$$" $(LOGIC_WALK)/ctrl_walk.log
+
+# Run the testbench on the RTL
+# A run that stops before its summary prints no count, so it is counted as one
+# failure here.
+rtl-check:
+	@mkdir -p $(LOGIC_BUILD)
+	@echo "rtl-check: $(LOGIC_BENCH) on $(LOGIC_RTL)"
+	iverilog -g2012 -o $(LOGIC_BUILD)/ctrl_tb.vvp $(LOGIC_RTL) $(LOGIC_BENCH)
+	cd $(LOGIC_BUILD) && vvp -n ctrl_tb.vvp > ctrl_tb.log 2>&1; \
+	  grep -v "^failures = " ctrl_tb.log; \
+	  grep "^failures = " ctrl_tb.log || echo "failures = 1"; \
+	  grep -q "^failures = 0$$" ctrl_tb.log
+
+# Run the same testbench on the synthesised netlist
+gate-check: $(LOGIC_NETLIST)
+	@echo "gate-check: $(LOGIC_BENCH) on $(LOGIC_NETLIST)"
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/ctrl_tb_gate.vvp \
+	  $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v \
+	  $(LOGIC_NETLIST) $(LOGIC_BENCH)
+	cd $(LOGIC_BUILD) && vvp -n ctrl_tb_gate.vvp > ctrl_tb_gate.log 2>&1; \
+	  grep -v "^failures = " ctrl_tb_gate.log; \
+	  grep "^failures = " ctrl_tb_gate.log || echo "failures = 1"; \
+	  grep -q "^failures = 0$$" ctrl_tb_gate.log
 
 .DEFAULT_GOAL := $(LOGIC_GOAL)

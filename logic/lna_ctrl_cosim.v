@@ -6,23 +6,31 @@ module lna_ctrl_cosim (
     output wire [0:13] pins_out
 );
 
+    wire [0:13] lines;
+
+    // Filter the outputs
+    // The unit-delay netlist can glitch for zero time when two paths have
+    // the same delay. Without this inertial 300 ps, about a kit buffer's
+    // delay, the walk stopped at a make with a time step too small.
+    assign #0.3 pins_out = lines;
+
     lna_ctrl ctrl (
         .clk      (pins_in[0]),
         .rst_n    (pins_in[1]),
         .test_en  (pins_in[2]),
         .step     ({pins_in[4], pins_in[3]}),
-        .g_hg     (pins_out[0]),
-        .g_m9     (pins_out[1]),
-        .g_m18    (pins_out[2]),
-        .f_hg     (pins_out[3]),
-        .f_m9     (pins_out[4]),
-        .f_m18    (pins_out[5]),
-        .byp      (pins_out[6]),
-        .byp_b    (pins_out[7]),
-        .bias_en  (pins_out[8]),
-        .buf_en   (pins_out[9]),
-        .det_en   (pins_out[10]),
-        .brk      (pins_out[11]),
+        .g_hg     (lines[0]),
+        .g_m9     (lines[1]),
+        .g_m18    (lines[2]),
+        .f_hg     (lines[3]),
+        .f_m9     (lines[4]),
+        .f_m18    (lines[5]),
+        .byp      (lines[6]),
+        .byp_b    (lines[7]),
+        .bias_en  (lines[8]),
+        .buf_en   (lines[9]),
+        .det_en   (lines[10]),
+        .brk      (lines[11]),
         .step_now ({pins_out[13], pins_out[12]})
     );
 

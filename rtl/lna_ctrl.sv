@@ -27,7 +27,8 @@ module lna_ctrl (
     logic [1:0] step_meta;
     logic [1:0] step_sync;
     logic [1:0] step_last;
-    logic       warm;
+    logic [1:0] warm;
+    logic       ready;
     logic       pending;
     logic [1:0] code;
     logic [1:0] next_code;
@@ -49,12 +50,18 @@ module lna_ctrl (
     assign stable    = step_sync == step_last;
     assign next_code = code + 2'd1;
 
+    // Count three clocks out of reset or test mode before taking a code
+    // Both compared samples are then taken in normal mode. Samples left over
+    // from the tester clock are stale and could pass as a stable code.
+    assign ready = warm == 2'd3;
+
     // Choose the target and break on the rising edge
-    // In test mode the target is loaded on the same edge that releases run,
-    // so the falling edge of that pulse already makes high gain.
+    // After reset in test mode the falling edge of the second clk pulse makes
+    // high gain. The first rising edge only sets release_meta, and the second
+    // releases run and loads the high-gain target.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            warm    <= 1'b0;
+            warm    <= 2'd0;
             pending <= 1'b0;
             code    <= 2'd0;
             target  <= 4'b0000;
@@ -62,6 +69,7 @@ module lna_ctrl (
             buf_en  <= 1'b0;
             det_en  <= 1'b0;
         end else if (!run) begin
+            warm <= warm + 2'd1;
             if (test_en && release_meta) begin
                 target  <= 4'b0001;
                 bias_en <= 1'b1;
@@ -69,7 +77,7 @@ module lna_ctrl (
                 det_en  <= 1'b1;
             end
         end else if (test_en) begin
-            warm    <= 1'b1;
+            warm    <= 2'd0;
             pending <= 1'b0;
             code    <= next_code;
             target  <= 4'b0001 << next_code;
@@ -77,16 +85,24 @@ module lna_ctrl (
             buf_en  <= next_code != BYPASS;
             det_en  <= 1'b1;
         end else begin
-            warm <= 1'b1;
+            det_en <= 1'b0;
+            if (!ready)
+                warm <= warm + 2'd1;
             if (pending) begin
                 pending <= 1'b0;
                 target  <= 4'b0001 << code;
                 bias_en <= code != BYPASS;
                 buf_en  <= code != BYPASS;
-                det_en  <= 1'b0;
-            end else if (warm && stable && (step_sync != code || target == 4'b0000)) begin
-                pending <= 1'b1;
-                code    <= step_sync;
+            end else begin
+                // Set the enables from the step in place on every clock.
+                // Leaving test mode with the pins at the walk's last step
+                // makes nothing new, and the test-mode enables must still drop.
+                bias_en <= |target[2:0];
+                buf_en  <= |target[2:0];
+                if (ready && stable && (step_sync != code || target == 4'b0000)) begin
+                    pending <= 1'b1;
+                    code    <= step_sync;
+                end
             end
         end
 

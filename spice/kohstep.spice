@@ -5,4 +5,5 @@ Xcore vdd vss rfin core_out out vcas ibp g_hg g_m9 g_m18 f_hg f_m9 f_m18 byp byp
 Xbuffer vdd vss core_out out ibuf buf_en lna_buffer
 Xdetector vdd vss out detp detn idet det_en brk lna_detector
 Cw_out out vss 50f $ estimate: wire to the mixer and detector
+
 .ends kohstep

@@ -16,7 +16,7 @@ xin_step1   step1   vss vss vdd vdd in_step1   sky130_fd_sc_hd__buf_2
 ain [in_clk in_rst_n in_test_en in_step0 in_step1]
 + [d_clk d_rst_n d_test_en d_step0 d_step1] ctrl_adc
 .model ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-+ rise_delay=1e-12 fall_delay=1e-12
++ rise_delay=50e-12 fall_delay=50e-12
 
 * Run the synthesised netlist in Icarus
 actrl [d_clk d_rst_n d_test_en d_step0 d_step1]

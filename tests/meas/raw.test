@@ -1,7 +1,21 @@
 # Raw-file reading
 
+# Make the divider waveforms once, in both formats
+proc divider_raw {format} {
+    if {![info exists ::divider_folder]} {
+        set folder [run_deck divider.sp]
+        foreach name {divider_ascii.raw divider_binary.raw} {
+            if {![file exists [file join $folder $name]]} {
+                error "ngspice wrote no $name"
+            }
+        }
+        set ::divider_folder $folder
+    }
+    return [file join $::divider_folder divider_$format.raw]
+}
+
 test "binary file with a real and a complex plot" {
-    set plots [kohmeas::read_raw [file join $::cases divider_binary.raw]]
+    set plots [kohmeas::read_raw [divider_raw binary]]
     if {[llength $plots] != 2} {
         error "found [llength $plots] plots"
     }
@@ -23,8 +37,8 @@ test "binary file with a real and a complex plot" {
 }
 
 test "ASCII file matches the binary file" {
-    set binary [kohmeas::read_raw [file join $::cases divider_binary.raw]]
-    set ascii [kohmeas::read_raw [file join $::cases divider_ascii.raw]]
+    set binary [kohmeas::read_raw [divider_raw binary]]
+    set ascii [kohmeas::read_raw [divider_raw ascii]]
     foreach left $binary right $ascii {
         if {[dict get $left names] ne [dict get $right names] || [dict get $left flags] ne [dict get $right flags]} {
             error "plot '[dict get $left plotname]' differs in names or flags"
@@ -37,12 +51,8 @@ test "ASCII file matches the binary file" {
     }
 }
 
-test "divider gain from a fresh ngspice run" {
-    set folder [file join $::scratch divider]
-    file mkdir $folder
-    file copy [file join $::cases divider.sp] $folder
-    exec sh -c "cd '$folder' && ngspice -b divider.sp" >& [file join $folder ngspice.log]
-    set plot [kohmeas::plot [kohmeas::read_raw [file join $folder divider_binary.raw]] Transient*]
+test "divider gain from the ngspice run" {
+    set plot [kohmeas::plot [kohmeas::read_raw [divider_raw binary]] Transient*]
     set time [kohmeas::vector $plot time]
     set a [lindex [kohmeas::amplitudes $time [kohmeas::vector $plot v(a)] 0 20e-9 100e6] 0]
     set b [lindex [kohmeas::amplitudes $time [kohmeas::vector $plot v(b)] 0 20e-9 100e6] 0]
@@ -53,7 +63,7 @@ test "divider gain from a fresh ngspice run" {
 }
 
 test "truncated binary file is refused" {
-    set source [file join $::cases divider_binary.raw]
+    set source [divider_raw binary]
     set target [file join $::scratch cut_binary.raw]
     set size [file size $source]
     foreach bytes [list 2000 [expr {$size - 100}]] {
@@ -65,7 +75,7 @@ test "truncated binary file is refused" {
 }
 
 test "truncated ASCII file is refused" {
-    set source [file join $::cases divider_ascii.raw]
+    set source [divider_raw ascii]
     set target [file join $::scratch cut_ascii.raw]
     set channel [open $source r]
     set lines [split [read -nonewline $channel] \n]
@@ -79,18 +89,22 @@ test "truncated ASCII file is refused" {
 }
 
 test "garbled header or value is refused" {
-    set source [file join $::cases divider_ascii.raw]
+    set source [divider_raw ascii]
     set target [file join $::scratch garbled.raw]
     set channel [open $source r]
     set text [read $channel]
     close $channel
-    foreach {from to pattern} {
-        "No. Points: 208\n" "" "*garbled.raw*no 'No. Points:' header line*"
+    if {![regexp {No\. Points: \d+\n} $text points]} {
+        error "the ASCII file has no point count"
+    }
+    set cases [list $points "" "*garbled.raw*no 'No. Points:' header line*"]
+    lappend cases {*}{
         "Flags: real\n" "Flags: rea1\n" "*garbled.raw*unsupported flag*"
         "\t2\tv(b)\tvoltage\n" "\tv(b)\tvoltage\n" "*garbled.raw*expected variable 2*"
         "Values:\n" "" "*garbled.raw*expected 'Binary:' or 'Values:'*"
         "\t2.500000000000000e-01" "\t2.5000000x0000000e-01" "*garbled.raw*line*unparsed value*"
-    } {
+    }
+    foreach {from to pattern} $cases {
         set start [string first $from $text]
         if {$start < 0} {
             error "case text '$from' is not in the file"

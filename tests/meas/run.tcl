@@ -61,6 +61,27 @@ proc truncated_copy {source target bytes} {
     return [string length $data]
 }
 
+# Run a deck from the cases in its own scratch folder
+# A missing ngspice is an error like any other, so the test that needs the
+# deck fails rather than being skipped.
+proc run_deck {deck} {
+    set folder [file join $::scratch [file rootname $deck]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $deck] $folder
+    set log [file join $folder ngspice.log]
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck >& $log} message]} {
+        set tail ""
+        if {[file exists $log]} {
+            set channel [open $log r]
+            set tail [lrange [split [string trim [read $channel]] \n] end-4 end]
+            close $channel
+        }
+        error "ngspice -b $deck failed ($message): [join $tail { / }]"
+    }
+    return $folder
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     puts "[file tail $file]"
     source $file

@@ -15,6 +15,7 @@ module ctrl_tb;
     logic       test_en = 1'b1;
     logic [1:0] step = 2'd2;
     logic       free_run = 1'b0;
+    bit         pins_held = 1'b0;
 
     wire g_hg, g_m9, g_m18, f_hg, f_m9, f_m18, byp, byp_b;
     wire bias_en, buf_en, det_en, brk;
@@ -105,7 +106,9 @@ module ctrl_tb;
     // Check line consistency between edges
     always @(clk) begin
         #5;
-        if (watch && !$isunknown(outs)) begin
+        if (watch && $isunknown(outs))
+            fail($sformatf("unknown output %b", outs));
+        else if (watch) begin
             if ({f_hg, f_m9, f_m18} !== {g_hg, g_m9, g_m18})
                 fail("feedback lines differ from gate lines");
             if (byp_b !== ~byp)
@@ -132,7 +135,8 @@ module ctrl_tb;
     task automatic tester_pulse(input int pulse, input int made);
         bit on;
         on = made >= 0;
-        step = $urandom(seed);
+        if (!pins_held)
+            step = $urandom(seed);
         clk = 1'b1;
         #(TEST_HIGH / 2);
         expect_state($sformatf("pulse %0d break", pulse), -1, on, on && made != 3, on);
@@ -153,6 +157,39 @@ module ctrl_tb;
         repeat (8) @(posedge clk);
         #(PERIOD / 4);
         expect_state($sformatf("normal step %0d", to), to, to != 3, to != 3, 1'b0);
+    endtask
+
+    // Reset and walk in test mode with the pins held
+    task automatic walk_from_reset(input int pulses, input logic [1:0] pins);
+        test_en = 1'b1;
+        rst_n = 1'b0;
+        pins_held = 1'b1;
+        step = pins;
+        #50 rst_n = 1'b1;
+        #50;
+        for (int pulse = 1; pulse <= pulses; pulse++)
+            tester_pulse(pulse, walk_step(pulse));
+    endtask
+
+    // Leave test mode on the free clock and check the step that follows
+    // The test-mode enables must drop on the first clock even when the pins
+    // ask for the step already made, since no new make is pending then.
+    task automatic leave_test(input string where, input int made, input int to);
+        int first;
+        first = made_count;
+        test_en = 1'b0;
+
+        // Start the clock a quarter period later to keep its first edge
+        // clear of test_en in the gate netlist
+        #(PERIOD / 4) free_run = 1'b1;
+        @(posedge clk) #(PERIOD / 4);
+        expect_state({where, ", first clock"}, made, made != 3, made != 3, 1'b0);
+        repeat (10) @(posedge clk);
+        #(PERIOD / 4);
+        expect_state(where, to, to != 3, to != 3, 1'b0);
+        if (made_count != first + (to != made))
+            fail($sformatf("%s: %0d steps made, expected %0d", where, made_count - first, to != made));
+        @(negedge clk) free_run = 1'b0;
     endtask
 
     initial begin
@@ -282,7 +319,29 @@ module ctrl_tb;
                 fail("a held step was broken");
         end
 
-        free_run = 1'b0;
+        // Leave test mode at the walk's last step
+        @(negedge clk) free_run = 1'b0;
+        $display("ctrl_tb: leave test mode in bypass");
+        walk_from_reset(5, 2'd3);
+        leave_test("left test mode in bypass", 3, 3);
+        $display("ctrl_tb: leave test mode in high gain");
+        walk_from_reset(6, 2'd0);
+        leave_test("left test mode in high gain", 0, 0);
+
+        // Leave test mode for another step
+        $display("ctrl_tb: leave test mode for another step");
+        walk_from_reset(4, 2'd1);
+        leave_test("left test mode for 9 dB", 2, 1);
+
+        // Leave test mode right after a pin change
+        // The last tester pulses sampled 11, so a stale stable code must not
+        // make bypass on the way to high gain.
+        $display("ctrl_tb: leave test mode after a pin change");
+        walk_from_reset(5, 2'd3);
+        step = 2'd0;
+        tester_pulse(6, walk_step(6));
+        leave_test("left test mode after a pin change", 0, 0);
+
         #100;
         $display("failures = %0d", failures);
         $finish;

@@ -1,0 +1,111 @@
+* kohstep two-tone bench
+.include spice/kohstep.spice
+.param ghg=1 g18=0 level=-30
+
+* supply through bond wires
+Vdd vdd_pin 0 {vdd}
+Lvdd vdd_pin vdd 1n
+Lvss vss 0 0.3n
+
+* drive two tones through the package
+Vs1 src1 0 dc 0 sin(0 {2*sqrt(0.1*pow(10, level/10))} 500e6) $ EMF, twice the available voltage
+Vs2 src src1 dc 0 sin(0 {2*sqrt(0.1*pow(10, level/10))} 510e6)
+Rs src p1 50 noisy=0
+C2 p1 0 0.25p
+Lpk p1 p2 2n
+Rpk p2 p3 0.21
+C1 p3 0 0.3p
+Cpad rfin vss 100f
+Cesd rfin vss 150f
+Rbond p3 rfin 0.01
+
+* static control lines through kit buffers
+XBh1 ghg_in vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
+XBh2 vss vss vss vdd vdd g9 sky130_fd_sc_hd__buf_2
+XBh3 g18_in vss vss vdd vdd g18 sky130_fd_sc_hd__buf_2
+XBh4 vss vss vss vdd vdd bypl sky130_fd_sc_hd__buf_2
+XBh5 vdd vss vss vdd vdd bypb sky130_fd_sc_hd__buf_2
+XBh6 vdd vss vss vdd vdd ben sky130_fd_sc_hd__buf_2
+XBh7 vdd vss vss vdd vdd buf sky130_fd_sc_hd__buf_2
+XBh8 vss vss vss vdd vdd brk sky130_fd_sc_hd__buf_2
+XBh9 vss vss vss vdd vdd den sky130_fd_sc_hd__buf_2
+Vghg ghg_in 0 {ghg*vdd}
+Vg18 g18_in 0 {g18*vdd}
+
+* macro and mixer-input load
+X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
+Cbig out load 50p
+Rload load 0 200 noisy=0
+Cload load 0 0.5p
+Rdetp detp 0 10meg
+Cdetp detp 0 20p
+Rdetn detn 0 10meg
+Cdetn detn 0 20p
+
+.control
+set num_threads=1
+option noinit
+save v(load)
+let levels = vector(4)
+let levels[0] = -30
+let levels[1] = -25
+let levels[2] = -15
+let levels[3] = -12
+let settled = 1
+let index = 0
+
+* Start the tone plan empty. Its keys are added only when every run
+* settled, so a stale plan from an earlier run is never read.
+echo "# two-tone plan" > iip3.tones
+
+* run both steps at two levels each
+foreach run hg_lo hg_hi m18_lo m18_hi
+  if index = 2
+    alterparam ghg=0
+    alterparam g18=1
+  end
+  let level = levels[index]
+  alterparam level=$&level
+  reset
+  tran 20p 400n 0 20p
+  write iip3_{$run}.raw v(load)
+
+  * Compare each product over 250 to 350 ns and 300 to 400 ns. The gate
+  * bias and output couplings take about 300 ns to settle from the
+  * operating point in the 18 dB step. Indices count 20 ps steps.
+  linearize v(load)
+  let wave = v(load)
+  let clock = time
+  foreach product 490e6 520e6
+    let early_re = mean(wave[12500,17499] * cos(2 * pi * $product * clock[12500,17499]))
+    let early_im = mean(wave[12500,17499] * sin(2 * pi * $product * clock[12500,17499]))
+    let late_re = mean(wave[15000,19999] * cos(2 * pi * $product * clock[15000,19999]))
+    let late_im = mean(wave[15000,19999] * sin(2 * pi * $product * clock[15000,19999]))
+    let change = abs(10 * log10((late_re^2 + late_im^2) / (early_re^2 + early_im^2)))
+    echo "iip3: $run at $&level dBm, product at $product Hz moves $&change dB between the windows"
+    if change > 0.2
+      let settled = 0
+    end
+  end
+  let index = index + 1
+end
+
+* write the tone plan only when every run settled
+if settled = 1
+  let hg_lo = levels[0]
+  let hg_hi = levels[1]
+  let m18_lo = levels[2]
+  let m18_hi = levels[3]
+  echo f1 500e6 >> iip3.tones
+  echo f2 510e6 >> iip3.tones
+  echo t0 300e-9 >> iip3.tones
+  echo t1 400e-9 >> iip3.tones
+  echo hg_lo $&hg_lo >> iip3.tones
+  echo hg_hi $&hg_hi >> iip3.tones
+  echo m18_lo $&m18_lo >> iip3.tones
+  echo m18_hi $&m18_hi >> iip3.tones
+else
+  echo "iip3: not settled, no tone plan written"
+end
+.endc
+.end

@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the first landed circuits were
+reviewed again with operating points and short transients. Each finding below
+gives the failing case, its severity, the fix now in the design (or the reason
+there is none yet) and the run that covers it. Figures named here come from
+``signoff sim signoff/kohstep.toml BENCH --corner tt`` on the schematic unless
+a row says otherwise. Items still open stand in ``signoff/pending``.
+
+Findings against the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Core current set by VDD over the load resistor, so gm times RL and the
+       18 dB step drift over corners
+     - breaks step18
+     - PMOS load mirrored from the constant-gm reference, RL returned to vrl
+       (40 pF, no DC path)
+     - ``ac`` step rows; still missed over corners and mismatch (pending)
+   * - R2
+     - The bench's 1 uF load coupling never charges in a transient
+     - breaks power and function
+     - every bench couples the 200 ohm through 50 pF
+     - ``walk`` and ``startup``
+   * - R3
+     - The 18 dB step judged at -12 dBm, where it compresses
+     - breaks function
+     - ``steps_met`` uses the -30 dBm segment of every step
+     - ``walk`` and the tests of ``benches/walk_post.tcl``
+   * - R4
+     - A one-cycle break on the tester clock hides every step
+     - breaks test mode
+     - the rising edge breaks and advances, the falling edge makes
+     - ``walk`` (controller in d_cosim on the macro), ``make ctrl-walk``,
+       ``make rtl-check``
+   * - R5
+     - Headroom judged at ss_cold alone
+     - eats the IIP3 margin
+     - ``ac`` prints the drain-source voltage of the active input device, the
+       cascode and the PMOS load in each amplifying step
+     - ``ac`` at every corner; margins against Vdsat are not printed yet
+       (pending, with L7)
+   * - R6
+     - The detector held its peak on the 20 pF tester pin
+     - breaks the detector rows
+     - peak held on internal 0.3 pF nodes, pins driven by matched followers
+     - ``walk`` (``detector`` row)
+   * - R7
+     - The input-resistance window left no S11 margin
+     - eats the S11 margin
+     - antenna node at 0 V DC, M1 on its own 20 pF coupling capacitor
+     - ``ac``; S11 is -7.6 dB at tt and misses at the corners (pending, with
+       L8)
+   * - R8
+     - The 9 dB step's reading lay in the detector's square-law region
+     - eats the detector margin
+     - gain stage of about 4.5 ahead of the detector
+     - ``walk`` at tt; corners pending
+   * - R9
+     - A dead 18 dB device passed the test-mode check
+     - production test unsound
+     - planted fault ``tests/faults/dead_m18.patch`` is caught by the ``s11``
+       row (S11 -4.5 dB at tt with the fault), and ``walk`` prints each
+       step's supply current
+     - ``signoff run`` fault list; the tester procedure's current window is
+       not built yet (pending)
+   * - R10
+     - Every break parked core_out at VDD and kicked the detector
+     - breaks the detector rows
+     - the load stays on and a holding device carries its current through
+       the break (see L1)
+     - ``walk`` prints each step's settling time and the largest excursion
+       beyond the rails
+   * - R11
+     - Synchronising the step bits one by one made steps nobody asked for
+     - breaks mode changes
+     - a new code is accepted only when it is the same on two clocks, and
+       only after three normal-mode clocks
+     - ``make rtl-check`` (skewed step bits)
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The feedback bank at core_out's DC level leaves its switches undriven
+       at ss_cold and keeps M1 on
+     - breaks every step at ss_cold
+     - bank DC-blocked by Cfb, antenna node and switches at 0 V, M1 on its own
+       coupling capacitor, every gate switched to vb or to ground
+     - ``ac`` at tt; the corners are pending
+   * - 2
+     - Start-up tested only with the bias enabled after the ramp
+     - the bias can stay off
+     - the start-up leg senses the NMOS gate and needs no enable edge, and
+       ``startup`` ramps VDD with bias_en following it at 1 us and 1 ms
+     - ``startup``, 12.7 mA at both ramps at tt. At tt the ramp starts the
+       loop through leakage before the leg acts. With the leg removed the
+       bypass to high-gain change failed (0.16 uA), so that event is the one
+       that exercises it.
+   * - 3
+     - The first tester pulse that makes high gain after reset was undefined
+     - the tester applies the wrong limits
+     - the falling edge of pulse 2 after reset release makes high gain, and
+       each later pulse makes the next step
+     - ``make ctrl-walk``, ``make rtl-check`` and ``walk``; the Tcl tester
+       procedure is not built yet (pending)
+
+Faults found in the first circuits
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A step change left the core unbiased for about a microsecond (gates
+       behind 20 kohm on 20 pF, load cut in the break)
+     - breaks detector and function rows
+     - gate bias from one divider on core_out (vb), M1's gate emptied by a
+       400 ohm switch in the break, a settling window that shorts the gate
+       resistors after each make, and a holding device that carries the load
+       current through the break
+     - ``walk``: settling times and rail excursion are printed for each step
+   * - L2
+     - Leaving test mode without a new step code left the bias and detector
+       on
+     - breaks bypass with every bias off
+     - in normal mode the enables follow the made step on every clock
+     - ``make rtl-check`` and ``make ctrl-walk`` (leaving test mode in bypass
+       and in high gain); ``startup`` shows 46 nA in bypass with the enables
+       low
+   * - L3
+     - Waveforms committed to the repository
+     - breaks the repository rule
+     - the raw-file tests make both files from ``tests/cases/divider.sp`` at
+       test time
+     - ``make test``
+   * - L4
+     - The constant-gm reference loses its current at ss_cold (3.9 mA)
+     - breaks gain, S11 and the steps
+     - not fixed yet
+     - pending
+   * - L5
+     - The step devices do not run at M1's current density
+     - breaks step9 and step18
+     - not fixed yet
+     - pending
+   * - L6
+     - The load is not RL (PMOS output resistance of about 148 ohm)
+     - breaks the gm times RL premise
+     - not fixed yet
+     - pending
+   * - L7
+     - No saturation margin printed
+     - unsound check
+     - ``ac`` prints drain-source voltages; margins against Vdsat need
+       device parameters and are not done yet
+     - pending
+   * - L8
+     - S11 without margin (-7.14 dB)
+     - eats the S11 margin
+     - now -7.6 dB at tt, still short of the planned 2 dB
+     - pending
