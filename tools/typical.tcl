@@ -11,8 +11,11 @@ set failed {}
 foreach bench $benches {
     puts "typical: $bench"
     flush stdout
+    # The step rows need their mismatch samples, which ac runs in seconds
     set arguments [list signoff sim $config $bench --corner tt --samples 0]
-    if {$bench eq "rtl"} {
+    if {$bench eq "ac"} {
+        set arguments [list signoff sim $config $bench --corner tt]
+    } elseif {$bench eq "rtl"} {
         set arguments [list signoff sim $config $bench]
     }
     if {[catch {exec {*}$arguments 2>@1} output]} {
