@@ -141,7 +141,7 @@ Faults found in the first circuits
        behind 20 kohm on 20 pF, load cut in the break)
      - breaks detector and function rows
      - gate bias from one divider on core_out (vb), M1's gate emptied by a
-       400 ohm switch in the break, a settling window that shorts the gate
+       800 ohm switch in the break, a settling window that shorts the gate
        resistors after each make, and a holding device that carries the load
        current through the break
      - ``walk``: settling times and rail excursion are printed for each step

@@ -51,7 +51,7 @@ XM3 d1 g3 vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=
 * Both timers are charged through the break. The hold timer lets Mhold go
 * over about 150 ns after the make, while the window, a sharp copy of the
 * slower timer, still shorts the gate resistors so the new gate follows vb
-* closely. The window ends about 230 ns after the make.
+* closely. The window ends about 350 ns after the make.
 XIbrk_p brk_b brk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIbrk_n brk_b brk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPst stretch brk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

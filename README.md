@@ -13,11 +13,11 @@ RFIN --+--Cg1-- M1 --+
  controller (sky130_fd_sc_hd) --> step lines, break-before-make, test walk
 ```
 
-The antenna node sits at 0 V DC, so the bank switches get the full supply as gate drive. The feedback bank is DC-blocked by Cfb, M1 has its own coupling capacitor Cg1, and every input gate is switched either to vb, a divider on core_out that closes the self-bias loop, or to ground. A step change keeps the load current on. Through the break a holding device (Mhold) carries it, and for about 300 ns after the make a settling window shorts the gate resistors, so the new device takes over while core_out stays at its level.
+The antenna node sits at 0 V DC, so the bank switches get the full supply as gate drive. The feedback bank is DC-blocked by Cfb, M1 has its own coupling capacitor Cg1, and every input gate is switched either to vb, a divider on core_out that closes the self-bias loop, or to ground. A step change keeps the load current on. Through the break a holding device (Mhold) carries it, and for about 350 ns after the make a settling window shorts the gate resistors, so the new device takes over while core_out stays at its level.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (`signoff run signoff/kohstep.toml`, 12.4 minutes of wall time on 8 cores), on the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted. The whole circuit meets its rows at the typical corner, and the corners and mismatch are still open, mainly because the constant-gm reference loses its current at ss_cold and the step devices do not share M1's current density. signoff/pending lists every row and part that is not met or not built, with its best figure.
+Every figure below comes from `.ci/run` on a clean clone of the commit that added this table (`signoff run signoff/kohstep.toml`, 13.1 minutes of wall time on 8 cores; an earlier run of the same circuit gave the same figures), on the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted. The whole circuit meets its rows at the typical corner, and the corners and mismatch are still open, mainly because the constant-gm reference loses its current at ss_cold and the step devices do not share M1's current density. signoff/pending lists every row and part that is not met or not built, with its best figure.
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The planted fault `tests/faults/dead_m18.patch` (the 18 dB device's gate on grou
 | walk | 24 (four corners, 20 samples at tt) | about 4 minutes, 4.9 us simulated |
 | rtl | 1 | a few seconds |
 
-The CI run took 87 CPU minutes in all, nearly all of it the walk.
+The CI run took 94 CPU minutes in all, nearly all of it the walk.
 
 ## Set-up
 

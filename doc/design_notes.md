@@ -10,7 +10,7 @@ The first NF at tt was 4.6 dB, and 43% of the noise came from the bias reference
 pfet_01v8 at L = 1 um needs about 1.4 V of Vsg at 50 uA, which leaves no room at 1.62 V. The bias mirrors use L = 0.15 um.
 
 ## Step change left the core unbiased
-Each input gate charged through 20 kohm onto its 20 pF coupling capacitor, so a make took about 400 ns, while the load was cut in the break and restored at the make. In the walk at tt, core_out fell to 0 V in the break and then sat at 1.74 V for 600 ns after the first make. The gate bias now comes from one divider on core_out (vb), each gate is switched to vb or to ground, M1's gate is emptied directly by a 400 ohm switch, and a settling window after each make shorts the gate resistors. A holding device (Mhold) with its own slow divider carries the load current through the break and lets go as the window closes, so the load stays on and core_out holds its level.
+Each input gate charged through 20 kohm onto its 20 pF coupling capacitor, so a make took about 400 ns, while the load was cut in the break and restored at the make. In the walk at tt, core_out fell to 0 V in the break and then sat at 1.74 V for 600 ns after the first make. The gate bias now comes from one divider on core_out (vb), each gate is switched to vb or to ground, M1's gate is emptied directly by an 800 ohm switch, and a settling window after each make shorts the gate resistors. A holding device (Mhold) with its own divider on core_out carries the load current through the break and is let go by a faster timer while the window is still open, so the load stays on and core_out holds its level.
 
 ## Negative input resistance from the self-bias loop
 With 5 kohm between vb and the 9 dB gate, Rollet K fell to -10679 at 10 MHz in the 9 dB step, and with 2 kohm to M1's gate it fell to -2184 in high gain. The self-bias loop then has two poles of similar frequency and shows a negative resistance near its crossover, which reaches the antenna pin through the coupling capacitors. Each gate resistor is now 46 kohm, so the gate is the dominant pole, and the settling window shorts it only during a step change.
