@@ -1,5 +1,6 @@
 * kohstep ac bench
 .include spice/kohstep.spice
+.include benches/fixture.spice
 .param ghg=1 g9=0 g18=0 byp=0
 
 * supply through bond wires
@@ -10,16 +11,9 @@ Lvss vss 0 0.3n
 * source and package
 Vs src 0 dc 0 ac 2
 Rs src p1 50 noisy=0
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * static control lines through kit buffers
-Vh lvh 0 {vdd}
 XBh1 ghg_in vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
 XBh2 g9_in vss vss vdd vdd g9 sky130_fd_sc_hd__buf_2
 XBh3 g18_in vss vss vdd vdd g18 sky130_fd_sc_hd__buf_2
@@ -39,13 +33,7 @@ Vbuf buf_in 0 {(1-byp)*vdd}
 
 * macro and mixer-input load
 X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
+Xload out load detp detn bench_load
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * kohstep two-tone bench
 .include spice/kohstep.spice
+.include benches/fixture.spice
 .param ghg=1 g18=0 level=-30
 
 * supply through bond wires
@@ -11,13 +12,7 @@ Lvss vss 0 0.3n
 Vs1 src1 0 dc 0 sin(0 {2*sqrt(0.1*pow(10, level/10))} 500e6) $ EMF, twice the available voltage
 Vs2 src src1 dc 0 sin(0 {2*sqrt(0.1*pow(10, level/10))} 510e6)
 Rs src p1 50 noisy=0
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * static control lines through kit buffers
 XBh1 ghg_in vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
@@ -34,13 +29,7 @@ Vg18 g18_in 0 {g18*vdd}
 
 * macro and mixer-input load
 X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
+Xload out load detp detn bench_load
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * kohstep noise bench
 .include spice/kohstep.spice
+.include benches/fixture.spice
 
 * supply through bond wires
 Vdd vdd_pin 0 {vdd}
@@ -9,13 +10,7 @@ Lvss vss 0 0.3n
 * source and package
 Vs src 0 dc 0 ac 1
 Rs src p1 50 noisy=0
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * high-gain control lines through kit buffers
 XBh1 vdd vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
@@ -30,13 +25,7 @@ XBh9 vss vss vss vdd vdd den sky130_fd_sc_hd__buf_2
 
 * macro and mixer-input load
 X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
+Xload out load detp detn bench_load
 
 .control
 set num_threads=1

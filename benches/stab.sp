@@ -1,5 +1,6 @@
 * kohstep stability bench
 .include spice/kohstep.spice
+.include benches/fixture.spice
 .param ghg=1 g9=0 g18=0 byp=0
 
 * supply through bond wires
@@ -9,13 +10,7 @@ Lvss vss 0 0.3n
 
 * drive port 1 through the package
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * static control lines through kit buffers
 XBh1 ghg_in vss vss vdd vdd ghg sky130_fd_sc_hd__buf_2
@@ -37,14 +32,8 @@ Vbuf buf_in 0 {(1-byp)*vdd}
 
 * macro, mixer-input load and port 2
 X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
+Xload out load detp detn bench_load
 Vp2 load 0 dc 0 ac 0 portnum 2 z0 50
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * kohstep startup bench
 .include spice/kohstep.spice
+.include benches/fixture.spice
 .param ramp_us=1
 
 * event times
@@ -18,13 +19,7 @@ Lvss vss 0 0.3n
 
 * terminate the input through the package
 Rs p1 0 50 noisy=0
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * drive the control lines through kit buffers
 * The high lines follow the supply into their buffers, so bias_en rises with VDD and the
@@ -46,13 +41,7 @@ XBlow vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * macro and mixer-input load
 X1 vdd vss rfin out detp detn ghg low low ghg low low bypl bypb brk ben buf low kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
+Xload out load detp detn bench_load
 
 * keep the slow ramp cheap
 .csparam tr={tr}

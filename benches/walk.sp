@@ -1,5 +1,6 @@
 * kohstep test-mode walk
 .include spice/kohstep.spice
+.include benches/fixture.spice
 .include spice/lna_ctrl_cosim.spice
 
 * Tester timing
@@ -67,23 +68,11 @@ Btone src 0 V = v(env)*sin(2*pi*500e6*time)
 
 * source and package
 Rs src p1 50 noisy=0
-C2 p1 0 0.25p
-Lpk p1 p2 2n
-Rpk p2 p3 0.21
-C1 p3 0 0.3p
-Cpad rfin vss 100f
-Cesd rfin vss 150f
-Rbond p3 rfin 0.01
+Xpackage p1 rfin vss bench_package
 
 * macro, mixer-input load and tester pins
 X1 vdd vss rfin out detp detn g_hg g_m9 g_m18 f_hg f_m9 f_m18 byp byp_b brk bias_en buf_en det_en kohstep
-Cbig out load 50p
-Rload load 0 200 noisy=0
-Cload load 0 0.5p
-Rdetp detp 0 10meg
-Cdetp detp 0 20p
-Rdetn detn 0 10meg
-Cdetn detn 0 20p
+Xload out load detp detn bench_load
 
 .control
 set num_threads=1
