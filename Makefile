@@ -4,13 +4,15 @@
 all: synth
 
 include logic/Makefile.inc
+include tools/Makefile.inc
+include layout/Makefile.inc
 
 # Run the measurement tests
 test:
 	tclsh tests/meas/run.tcl
 
 # Run every bench at the typical corner and print the results
-typical: cosim
+typical: cosim layout
 	tclsh tools/typical.tcl
 
 # Run the whole sign-off

@@ -35,9 +35,11 @@ Xload out load detp detn bench_load
 set num_threads=1
 option noinit
 save v(load)
+* High gain is read at -25 and -20 dBm. At -30 dBm its products sit near a
+* null of the third-order term and grow at 3.5 dB/dB, so no cubic law holds there.
 let levels = vector(4)
-let levels[0] = -30
-let levels[1] = -25
+let levels[0] = -25
+let levels[1] = -20
 let levels[2] = -15
 let levels[3] = -12
 let settled = 1
@@ -56,20 +58,20 @@ foreach run hg_lo hg_hi m18_lo m18_hi
   let level = levels[index]
   alterparam level=$&level
   reset
-  tran 20p 400n 0 20p
+  tran 20p 600n 0 20p
   write iip3_{$run}.raw v(load)
 
-  * Compare each product over 250 to 350 ns and 300 to 400 ns. The gate
-  * bias and output couplings take about 300 ns to settle from the
-  * operating point in the 18 dB step. Indices count 20 ps steps.
+  * Compare each product over 450 to 550 ns and 500 to 600 ns. The gate
+  * bias shifts with the tones and takes about 500 ns to settle in high
+  * gain. Indices count 20 ps steps.
   linearize v(load)
   let wave = v(load)
   let clock = time
   foreach product 490e6 520e6
-    let early_re = mean(wave[12500,17499] * cos(2 * pi * $product * clock[12500,17499]))
-    let early_im = mean(wave[12500,17499] * sin(2 * pi * $product * clock[12500,17499]))
-    let late_re = mean(wave[15000,19999] * cos(2 * pi * $product * clock[15000,19999]))
-    let late_im = mean(wave[15000,19999] * sin(2 * pi * $product * clock[15000,19999]))
+    let early_re = mean(wave[22500,27499] * cos(2 * pi * $product * clock[22500,27499]))
+    let early_im = mean(wave[22500,27499] * sin(2 * pi * $product * clock[22500,27499]))
+    let late_re = mean(wave[25000,29999] * cos(2 * pi * $product * clock[25000,29999]))
+    let late_im = mean(wave[25000,29999] * sin(2 * pi * $product * clock[25000,29999]))
     let change = abs(10 * log10((late_re^2 + late_im^2) / (early_re^2 + early_im^2)))
     echo "iip3: $run at $&level dBm, product at $product Hz moves $&change dB between the windows"
     if change > 0.2
@@ -87,8 +89,8 @@ if settled = 1
   let m18_hi = levels[3]
   echo f1 500e6 >> iip3.tones
   echo f2 510e6 >> iip3.tones
-  echo t0 300e-9 >> iip3.tones
-  echo t1 400e-9 >> iip3.tones
+  echo t0 500e-9 >> iip3.tones
+  echo t1 600e-9 >> iip3.tones
   echo hg_lo $&hg_lo >> iip3.tones
   echo hg_hi $&hg_hi >> iip3.tones
   echo m18_lo $&m18_lo >> iip3.tones

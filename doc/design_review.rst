@@ -5,8 +5,9 @@ The plan was reviewed before design work, and the first landed circuits were
 reviewed again with operating points and short transients. Each finding below
 gives the failing case, its severity, the fix now in the design (or the reason
 there is none yet) and the run that covers it. Figures named here come from
-``signoff sim signoff/kohstep.toml BENCH --corner tt`` on the schematic unless
-a row says otherwise. Items still open stand in ``signoff/pending``.
+``signoff sim signoff/kohstep.toml BENCH --corner CORNER``, with the core
+extracted from its layout and the other blocks on their schematics, unless a
+row says otherwise. Items still open stand in ``signoff/pending``.
 
 Findings against the plan
 -------------------------
@@ -26,7 +27,7 @@ Findings against the plan
      - breaks step18
      - PMOS load mirrored from the constant-gm reference, RL returned to vrl
        (40 pF, no DC path)
-     - ``ac`` step rows; still missed over corners and mismatch (pending)
+     - ``ac`` step rows, met at every corner with 20 samples each, extracted
    * - R2
      - The bench's 1 uF load coupling never charges in a transient
      - breaks power and function
@@ -48,8 +49,8 @@ Findings against the plan
      - eats the IIP3 margin
      - ``ac`` prints the drain-source voltage of the active input device, the
        cascode and the PMOS load in each amplifying step
-     - ``ac`` at every corner; margins against Vdsat are not printed yet
-       (pending, with L7)
+     - ``ac`` at every corner, and ``make margins`` for the margins against
+       Vdsat (outside CI)
    * - R6
      - The detector held its peak on the 20 pF tester pin
      - breaks the detector rows
@@ -59,8 +60,8 @@ Findings against the plan
      - The input-resistance window left no S11 margin
      - eats the S11 margin
      - antenna node at 0 V DC, M1 on its own 20 pF coupling capacitor
-     - ``ac``; S11 is -7.6 dB at tt and misses at the corners (pending, with
-       L8)
+     - ``ac``; S11 is met at every corner with the core extracted, without
+       the planned margin (pending, with L8)
    * - R8
      - The 9 dB step's reading lay in the detector's square-law region
      - eats the detector margin
@@ -160,28 +161,101 @@ Faults found in the first circuits
        test time
      - ``make test``
    * - L4
-     - The constant-gm reference loses its current at ss_cold (3.9 mA)
+     - The constant-gm reference lost its current at ss_cold (3.9 mA)
      - breaks gain, S11 and the steps
-     - not fixed yet
-     - pending
+     - long PMOS mirror (48/1 um), both sides of the beta multiplier cascoded
+       from vcas so DIBL does not move K, and wide long units (64/0.5 um) so
+       mismatch does not spread the current; M1 carries 5.4 to 9.3 mA over
+       the corners (``make margins``)
+     - ``ac``, ``noise`` and ``startup`` at every corner, extracted;
+       ``benches/blocks/bias.sp`` for the block
    * - L5
-     - The step devices do not run at M1's current density
+     - The step devices did not run at M1's current density
      - breaks step9 and step18
-     - not fixed yet
-     - pending
+     - M1, M2 and M3 are all 600/0.15 um; the larger dividers are switched in
+       only in their own step
+     - ``ac`` step rows with 20 samples at every corner, extracted
    * - L6
-     - The load is not RL (PMOS output resistance of about 148 ohm)
+     - The load was not RL (PMOS output resistance of about 148 ohm)
      - breaks the gm times RL premise
-     - not fixed yet
-     - pending
+     - PMOS load 1080/0.45 um (about 830 ohm) and M1 at about 0.55 V of Vds,
+       so the cascoded input no longer collapses at ff_cold; a PMOS cascode
+       does not fit above core_out at 1.62 V
+     - ``ac`` step rows at every corner, extracted
    * - L7
      - No saturation margin printed
      - unsound check
-     - ``ac`` prints drain-source voltages; margins against Vdsat need
-       device parameters and are not done yet
-     - pending
+     - ``make margins`` prints the least Vds minus Vdsat of the signal path
+       for every step at every corner, with M1's gm and current
+     - ``make margins`` (outside CI, table in the README)
    * - L8
      - S11 without margin (-7.14 dB)
      - eats the S11 margin
-     - now -7.6 dB at tt, still short of the planned 2 dB
-     - pending
+     - the idle dividers are switched off the antenna node and the bank was
+       retuned; the worst S11 is -7.8 dB at ss_hot with the core extracted,
+       short of the planned 2 dB
+     - ``ac`` at every corner, extracted; the margin stays open
+
+Review of the changed core
+--------------------------
+
+The changed core (equal input devices, switched dividers, the longer PMOS
+load, 465 kohm divider gate resistors and the unit feedback bank) was
+reviewed against the specification alone, by hand and with short
+simulations of a core built from its description. The figures in the
+failing cases are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 18 dB step moves about 1.8 times as fast as gm, so a gm that
+       drifts with the corner takes step18 out of its window (16.2 dB at
+       ff, -40 C with a fixed current)
+     - breaks step18
+     - the reference now holds the core's gm times RL within a few percent
+       over the corners, and its units are large enough for mismatch;
+       step18 spans 17.2 to 18.5 dB over the four corners and 20 samples
+       each, extracted
+     - ``ac`` step rows; the 0.3 dB aim inside the window is missed at
+       ss_hot (0.17 dB)
+   * - C2
+     - Every excess noise source scales with temperature, so 3.6 dB at tt
+       becomes 4.05 dB at 85 C
+     - breaks hg_nf
+     - feedback resistor raised from 253 to 304 ohm, core current raised,
+       input damping halved; 3.91 dB at ss_hot, extracted
+     - ``noise`` at every corner; the 0.5 dB aim is missed
+   * - C3
+     - The 18 dB branch's switch resistance moves step18 by 0.135 dB per ohm
+     - breaks step18 over corners
+     - not changed; the 60 um switch is inside the measured corner spread
+     - ``ac`` step rows at every corner
+   * - C4
+     - A stiff vb divider is needed for a make to settle within the window
+     - breaks the walk
+     - already handled: vb comes from 700 ohm and 5.5 kohm
+     - ``walk`` settling times
+   * - C5
+     - The 465 kohm resistors move the negative input resistance of the
+       self-bias loop to 2 to 3 MHz
+     - low, K is required from 10 MHz
+     - not changed
+     - ``stab`` from 10 MHz; none below
+   * - C6
+     - A pfet of w=1080 and nf=216 was refused by the review's own deck
+     - low
+     - wrong for this netlist: ngspice bins the kit device by its finger
+       width, and every bench runs it
+     - every bench
+   * - C7
+     - The capacitor area is about 51,500 um2 against a budget of 40,000
+     - budget
+     - accepted; the drawn core is 350 by 613 um
+     - ``make layout``

@@ -4,41 +4,59 @@
 * enable
 XMen_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* off state: PMOS gates high, NMOS gates low
-XMoff_p pg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off
+* off state: PMOS gates high, NMOS gates and the cascode gate low
+XMoff_p pg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff_n ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff_c vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS mirror
+* Long devices, because at L = 0.15 the two sides' different drain voltages moved
+* the mirror ratio from 1.15 at tt to 0.83 at ss_cold and took the loop with it.
+XMp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ wide, so Vsg stays near 1.2 V at ss_cold
+XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
 
 * constant-gm core
-XMp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ 50 uA, short L because the long PMOS needs 1.2 V of Vsg
-XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same L and density as the input devices, so gm tracks
-XMn2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units: K of 4
-XMn2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=8 $ sets gm of the unit to about 1/Rs
+* The cascodes hold both sides' drains at the same Vds at every supply, so DIBL
+* does not move K. The units are long and wide because the loop holds only about
+* 50 mV across Rs: short 1.75 um units spread the core current from 3.7 to
+* 8.0 mA over 20 mismatch samples at tt.
+XMc1 ng vcas nd vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMn1 nd ng vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72 $ reference unit, about 28 uA at tt
+XMc2a pg vcas nk vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMc2b pg vcas nk vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMc2c pg vcas nk vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMc2d pg vcas nk vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMn2a nk ng ns vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72 $ four units: K of 4
+XMn2b nk ng ns vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72
+XMn2c nk ng ns vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72
+XMn2d nk ng ns vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72
+XRs ns vss vss sky130_fd_pr__res_high_po w=5.73 l=29 $ about 2.1k, wide for matching
 
 * start-up without an enable edge
-* The sense inverter turns Mst on whenever ng sits near ground with the enable high,
-* so a supply ramp or dip with bias_en already high still starts the loop.
-XMsu_p su ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up of the sense node
-XMsu_n su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases once ng passes threshold
+* The sense inverter watches vcas, which is high only while current flows, and turns
+* Mst on whenever vcas sits near ground with the enable high, so a supply ramp or dip
+* with bias_en already high still starts the loop.
+XMsu_p su vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up of the sense node
+XMsu_n su vcas vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases once vcas passes threshold
 XMst pg su st vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate down
 XMst_en st bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode gate: replica Vgs plus a drop for the input device
-XMpc vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ 50 uA
-XRc vcn vss vss sky130_fd_pr__res_high_po w=1.41 l=26 $ Vds of the input device
-XMnc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica with its body effect
+* cascode gate: replica of M4 plus the drop that sets M1's Vds
+XMpc vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMnc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ M4's density and body effect
+XRc vcn vss vss sky130_fd_pr__res_high_po w=1.41 l=100 $ M1 at about 0.55 V of Vds, where its output resistance holds at ff_cold
 XCvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ AC ground for the cascode gate
 Cvc_bp vcas vss 16f $ estimate: bottom plate
 
 * core load reference sink
-XMnp ibp ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA
-XMnp2 ibp ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit: 100 uA
+XMnp1 ibp ng vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72
+XMnp2 ibp ng vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=7.99 as=8.99 pd=48.64 ps=54.72 $ two units
 
 * buffer and detector references
-XMpb1 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ 2 x 50 uA
-XMpb2 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-XMpd idet pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ 50 uA
+XMpb1 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ four units
+XMpb2 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMpb3 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMpb4 ibuf pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMpd1 idet pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ two units
+XMpd2 idet pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
 .ends lna_bias

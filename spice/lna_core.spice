@@ -3,7 +3,12 @@
 
 * antenna node held at 0 V DC
 XRdc rfin vss vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 10k, noise under 0.02 dB
-Cw_rfin rfin vss 50f $ estimate: wire
+
+* damp the antenna node above the band
+* About 100 ohm on 0.2 pF keeps K above 1 near 6 GHz in high gain and costs
+* under 0.1 dB of NF at 500 MHz.
+XRdmp rfin dmp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XCdmp_1 dmp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * step line inverters
 XIhg_p g_hg_b g_hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,34 +23,93 @@ XRt core_out vb vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 700 ohm, charges Cg1 
 XRb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=24 $ 5.5k, vb at 0.89 of core_out
 
 * high-gain input device
-XCg1 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, ten times Cgs
-Cg1_bp g1 vss 0.4p $ estimate: bottom plate
+XCg1_1 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_2 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_3 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_4 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_5 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_6 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_7 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_8 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_9 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_10 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg1_11 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRg1 s1 g1 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
 XSon1 vb g_hg s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSoff1 g1 g_hg_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 800 ohm, M1 off 20 ns into the break and after Mhold has taken over
 XTn1 s1 window g1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts Rg1 in the settling window
 XTp1 s1 window_c g1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ gm near 110 mS at 9 mA
+XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ gm near 105 mS at 8.8 mA
 
 * 9 dB input device behind its divider
-XC9a rfin g2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XC9b g2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRg2 s2 g2 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
+* The divider units are 10 by 10 um (0.21 pF). Its switch opens in the other
+* steps, so an idle divider does not load the input.
+XSd9 rfin g_m9 t9 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ connects the divider only in its step
+XRd9 t9 vss vss sky130_fd_pr__res_high_po w=1.41 l=40 $ holds the open switch at 0 V
+XC9a_1 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_2 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_3 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_4 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_5 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_6 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_7 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_8 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_9 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_10 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_11 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_12 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_13 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_14 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9a_15 t9 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_1 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_3 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_4 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_5 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_6 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_7 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_8 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_9 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_10 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_11 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_12 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_13 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC9b_14 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRg2 s2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
 XSon2 vb g_m9 s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSoff2 s2 g_m9_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn2 s2 window g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTp2 s2 window_c g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 d1 g2 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.9 pd=317.4 ps=328
+XM2 d1 g2 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ M1's size, so every step runs at M1's current density
 
 * 18 dB input device behind its divider
-XC18a rfin g3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC18b g3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRg3 s3 g3 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
+XSd18 rfin g_m18 t18 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ connects the divider only in its step
+XRd18 t18 vss vss sky130_fd_pr__res_high_po w=1.41 l=40 $ holds the open switch at 0 V
+XC18a_1 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18a_2 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18a_3 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18a_4 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18a_5 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18a_6 t18 g3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_1 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_2 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_4 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_5 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_6 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_7 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_8 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_9 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_10 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_11 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_12 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC18b_13 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRg3 s3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
 XSon3 vb g_m18 s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSoff3 s3 g_m18_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn3 s3 window g3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTp3 s3 window_c g3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 d1 g3 vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=158.7 ps=169.3
+XM3 d1 g3 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ M1's size, so every step runs at M1's current density
 
 * settling window after each make
 * Both timers are charged through the break. The hold timer lets Mhold go
@@ -78,42 +142,105 @@ XMhold d1 hold_gate hold_source vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 
 XShold hold_source release vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.9 pd=105.8 ps=116.4 $ a few ohms at 9 mA
 
 * shared cascode
-XM4 core_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4
-Cw_d1 d1 vss 60f $ estimate: wire joining three drains
+XM4 core_out vcas d1 vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87.0 as=88.45 pd=634.8 ps=645.38
 
 * PMOS load mirrored from the reference
 XRdp vdd spd vss sky130_fd_pr__res_high_po w=1.41 l=20 $ degeneration of the diode, ratio of the load
-XMpd ibp ibp spd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMpd ibp ibp spd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.45 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ same length as the load
 XRdl1 vdd spl vss sky130_fd_pr__res_high_po w=5.73 l=0.8 $ degeneration cuts the load noise
 XRdl2 vdd spl vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRdl3 vdd spl vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRdl4 vdd spl vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRpf ibp pgl vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 5k with Cpg filters the reference noise above 6 MHz and restarts the load in 25 ns
-XMpl core_out pgl spl vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=90 ad=52.2 as=53.4 pd=386.1 ps=394.7
-Cw_ibp ibp vss 20f $ estimate: wire
-XCpg vdd pgl sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, pole near 1.6 MHz
-Cpg_bp pgl vss 0.1p $ estimate: bottom plate
+XMpl core_out pgl spl vdd sky130_fd_pr__pfet_01v8 w=1080 l=0.45 nf=216 ad=156.6 as=158.05 pd=1142.64 ps=1153.22 $ L=0.45 gives about 830 ohm, with the cascoded input about 600 ohm against RL's 243
+XCpg_1 vdd pgl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpg_2 vdd pgl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpg_3 vdd pgl sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * load off in bypass
 XSbyp pgl byp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load resistor to its AC ground
-XRL core_out vrl vss sky130_fd_pr__res_high_po w=5.73 l=2.0
-XCvrl vrl vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, AC ground from 170 MHz
-Cw_out core_out vss 50f $ estimate: wire
+XRL core_out vrl vss sky130_fd_pr__res_high_po w=5.73 l=3.0 $ 243 ohm
+XCvrl_1 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_2 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_3 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_4 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_5 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_6 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_7 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_8 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_9 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_10 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_11 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_12 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_13 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_14 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_15 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_16 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_17 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_18 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_19 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_20 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_21 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvrl_22 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback bank, DC-blocked so its switches sit at 0 V
-XCfb core_out nfb sky130_fd_pr__cap_mim_m3_1 w=120 l=120
-Cfb_bp nfb vss 0.6p $ estimate: bottom plate
+* Each resistor is a parallel group of one 1.5 kohm unit (5, 10 and 16 units),
+* so the bank's ratios are unit counts.
+XCfb_1 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_2 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_3 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_4 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_5 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_6 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_7 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_8 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_9 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_10 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_11 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_12 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_13 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_14 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_15 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfb_16 core_out nfb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRnfb nfb vss vss sky130_fd_pr__res_high_po w=1.41 l=80 $ DC path with every switch open
-XRf_hg nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=0.8
+XRf_hg_1 nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_hg_2 nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_hg_3 nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_hg_4 nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_hg_5 nfb mhg vss sky130_fd_pr__res_high_po w=1.41 l=5.4
 XSf_hg mhg f_hg rfin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRf_9 nfb m9 vss sky130_fd_pr__res_high_po w=2.85 l=0.8
+XRf_9_1 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_2 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_3 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_4 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_5 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_6 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_7 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_8 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_9 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_9_10 nfb m9 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
 XSf_9 m9 f_m9 rfin vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XRf_18 nfb m18 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRf_18_1 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_2 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_3 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_4 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_5 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_6 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_7 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_8 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_9 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_10 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_11 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_12 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_13 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_14 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_15 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
+XRf_18_16 nfb m18 vss sky130_fd_pr__res_high_po w=1.41 l=5.4
 XSf_18 m18 f_m18 rfin vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=63.48 ps=74.06
 
 * passive bypass
-XRbs rfin mbs vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRbs rfin mbs vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XSbs mbs byp vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=63.48 ps=74.06
 XRbt rfin mbt vss sky130_fd_pr__res_high_po w=5.73 l=0.9
 XSbt mbt byp out vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.2 pd=63.48 ps=74.06

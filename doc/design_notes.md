@@ -32,3 +32,39 @@ Leaving test mode soon after a change of the step pins let two pin samples taken
 
 ## Two-tone window not settled
 The first iip3 deck read its products over 100 to 200 ns, where the 18 dB step's products still moved 0.3 to 0.5 dB and the third-order slope read 3.44. The gate bias and couplings need about 300 ns to settle from the operating point, so the deck now runs 400 ns, reads the last 100 ns and writes its tone plan only when each product moves less than 0.2 dB between the last two windows. At ss_cold the 18 dB step still moves 0.21 dB at 600 ns, so that corner stays unmeasured and listed.
+
+## Reference lost its current at cold and low supply
+At ss_cold the constant-gm loop carried 14 uA against 44 uA at tt, and the macro drew 3.9 mA. The start-up leg was not involved. The PMOS mirror at L = 0.15 um changed its ratio from 1.15 at tt to 0.83 at ss_cold, because its two sides sat at different drain voltages, and the four K devices saw a lower drain voltage than the unit, so DIBL raised their threshold. The mirror is now 48/1 um and both sides are cascoded from vcas, so the unit's gm times Rs holds within 3% over the four corners (benches/blocks/bias.sp).
+
+## Short reference units spread the core current
+With 1.75/0.15 um reference units at the input device's current density, 20 mismatch samples at tt spread the core current from 3.7 to 8.0 mA, because the loop holds only about 50 mV across Rs. The units are now 64/0.5 um with a 5.73 um wide Rs, and the same 20 samples give 5.9 to 6.8 mA and a step18 spread of 0.45 dB (ac at tt, schematic).
+
+## Step devices at four times M1's density
+M2 and M3 were 300 and 150 um wide and each carried the whole core current, so the 18 dB step rested on M3's own threshold and a triode edge. All three input devices are now 600 um wide, and core_out sits at the same level in every step. The larger devices needed larger dividers (0.21 pF units), which loaded the antenna node in every step and took S11 to -6.0 dB at 850 MHz. Each divider is now connected by its own switch only in its step, which gave -8.7 dB before the bank was retuned.
+
+## Load set by the PMOS output resistance
+The 360/0.15 um PMOS load had about 148 ohm of output resistance at tt, less than RL. It is now 1080/0.45 um (about 830 ohm). The cascoded input then collapsed at ff_cold, where M1 at 0.23 V of Vds showed a gds of 20 mS and step18 read 19.6 dB. The cascode reference now gives M1 about 0.55 V of Vds, which holds step18 at 18.5 dB there (ac at ff_cold, schematic). A PMOS cascode was not used, because at 1.62 V only about 0.65 V is left above core_out.
+
+## Self-bias loop in the divider steps
+With 46 kohm on each divider gate the 9 and 18 dB steps showed |S11| of 1.1 to 1.2 at 10 MHz at ff_cold (K down to -12634). The divider gates now have 465 kohm, which brings K to 1.9 there (stab at ff_cold, schematic).
+
+## Noise at 85 C
+With the feedback resistor at 253 ohm the NF was 4.00 dB at ss_hot (noise, schematic), because every excess noise source scales with temperature. The high-gain feedback is now five 1.5 kohm units (304 ohm) and the core current about 8.8 mA at tt, which gives 3.81 dB on the schematic and 3.91 dB with the core extracted at ss_hot.
+
+## K below 1 near 6 GHz
+The higher current and feedback resistor took K in high gain to 0.89 at 6.3 GHz, where |S11| reached 0.95 through the package. A 100 ohm resistor on 0.4 pF from the antenna node to ground adds loss there and little at 500 MHz. K is 1.59 at tt on the schematic, and 1.02 at ff_cold with the core extracted.
+
+## Two-tone products near a null
+After the retune, high gain's products grew at 3.5 dB/dB between -30 and -25 dBm, near a null of the third-order term, and the measurement refused them. Between -25 and -20 dBm they grow at 3.1 dB/dB, so the iip3 deck now reads high gain at those levels.
+
+## Detector reference choked at ss_cold
+The detector's 10 um enable switch, with its source near 0.77 V and its gate at 1.62 V, passed only 25.6 of the 35.7 uA offered at ss_cold. It is now 40 um wide.
+
+## Layout
+The first extracted high-gain gain was 11.9 dB at tt, because the load current and core_out ran through the edge wiring. The cascode row now sits under the load with the drains rising into it, which gave 13.8 dB before the retune. A 5.73/0.5 um res_high_po cannot be drawn clean (its body is 0.34 um, under the 0.35 um rule), so the two short resistors that need it are 0.51 um long.
+
+## Cascode gate near the supply
+Raising Rc so that M1 gets about 0.55 V of Vds lifts vcas to within 0.1 to 0.25 V of the supply, where its PMOS source XMpc runs in triode (headroom -0.18 V at tt in benches/blocks/bias.sp). vcas then follows the supply more than the M4 replica. The corners still meet their rows with the core extracted, but the cascode reference should get its own supply headroom, for example a smaller Rc with a wider replica.
+
+## Simulating the extracted core
+signoff's own extraction of the core gives one device a finger, about 930 in all, and the walk took more than 10 CPU minutes a run. `make layout` therefore also extracts the core with Magic and joins the fingers of each device into one device of nf fingers with the summed width and junctions (layout/fingers.tcl), which signoff takes as the core's extraction. The joined netlist read 0.09 dB more NF at ss_hot (4.02 against 3.93 dB with signoff's own, on the layout before the last retune), because the kit model's body resistances are fixed per device and 120 parallel fingers have 120 parallel body networks.
