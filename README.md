@@ -21,7 +21,61 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/kohstep.toml BENCH --corner CORNER` on the commit that added this table, one bench at a time, with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. `.ci/run` runs the same benches through `signoff run`. Every binding row of the specification is met at every corner with the core extracted, except IIP3, the detector and the whole walk at some corners, which stand in signoff/pending with their reasons.
+
+| Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| High-gain gain, least over the band | ac | at least 12 dB | 14.7 dB | 14.4 dB | 14.3 dB | 13.6 dB |
+| S11, worst over the band and steps | ac | at most -7 dB | -9.6 dB | -7.8 dB | -8.1 dB | -10.8 dB |
+| 9 dB step, 20 mismatch samples | ac | 8 to 10 dB | 9.10 to 9.26 dB | 9.02 to 9.12 dB | 9.17 to 9.32 dB | 9.31 to 9.51 dB |
+| 18 dB step, 20 mismatch samples | ac | 17 to 19 dB | 17.42 to 17.82 dB | 17.17 to 17.33 dB | 17.75 to 18.07 dB | 17.85 to 18.45 dB |
+| Bypass gain over the band | ac | -6 to 0 dB | -4.7 to -2.9 dB | -5.1 to -3.0 dB | -5.0 to -3.0 dB | -4.4 to -2.8 dB |
+| High-gain NF at 500 MHz | noise | at most 4.0 dB | 3.30 dB | 3.91 dB | 3.04 dB | 2.90 dB |
+| High-gain IIP3 | iip3 | at least -12 dBm | -4.4 dBm | not measured | not measured | not measured |
+| Rollet K, least over 10 MHz to 10 GHz | stab | above 1 | 1.31 | 1.26 | 1.29 | 1.12 |
+| Largest abs(delta) | stab | below 1 | 0.79 | 0.80 | 0.79 | 0.77 |
+| Supply current after start-up, 1 us and 1 ms ramps | startup | at least 2 mA | 14.4 mA | 12.9 mA | 9.5 mA | 15.2 mA |
+| Total power, high gain | startup | at most 30 mW | 25.9 mW | | | |
+| Steps working in the walk | walk | 4 | 4 | not measured | not measured | 4 |
+| Detector-derived gain error | walk | at most 1.5 dB | 0.30 dB | not measured | not measured | 1.07 dB |
+| Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.12 to 0.38 dB | | | |
+| Controller bench failures | rtl | 0 | 0 | | | |
+
+The 18 dB step's IIP3, a stretch row, is +10.5 dBm at tt. High gain is read at -25 and -20 dBm, because at -30 dBm its products sit near a null of the third-order term and do not grow at 3 dB/dB. At ss_hot and ss_cold the products still move between the deck's last two windows, and at ff_cold they grow at 3.5 dB/dB, so the measurement refuses them. At ss_hot and ss_cold the 9 dB step's detector reading at -30 dBm falls below its no-signal reading, so the walk's post-processing refuses the run.
+
+The walk also prints, at tt, the time from each make until core_out is within 10 mV of its level (268 ns in high gain, where the bias starts with the step, 214 ns in the 9 dB step and 199 ns in the 18 dB step) and until the no-signal reading is within 1 mV (515, 314 and 53 ns). The largest excursion beyond the rails is 0.36 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current falls to 8 uA within 250 ns.
+
+### Drawn core
+
+`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted, and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. Its last line is SIGNOFF PASS. The core is 350 by 613 um. The planted circuit fault `tests/faults/dead_m18.patch` draws every unit of the 18 dB device with its gate on ground and is aimed at the s11 row of signoff/kohstep.toml.
+
+### Saturation margins
+
+`make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point, schematic. The three steps give the same figures, because the input devices are equal.
+
+| Corner | Least margin | Set by | M1 gm | M1 current |
+|---|---|---|---|---|
+| tt | 155 mV | cascode | 111 mS | 8.8 mA |
+| ss_hot | 101 mV | PMOS load | 93 mS | 7.6 mA |
+| ss_cold | 244 mV | PMOS load | 91 mS | 5.4 mA |
+| ff_cold | 220 mV | cascode | 136 mS | 9.3 mA |
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (slow and cold and fast and hot at 1.62 V, and passives against transistors), on the schematic, and writes doc/crossings.txt. ac, stab and start-up at ramps of 1 us to 1 ms meet their rows at every crossing. The buffer misses its -1.5 dB share of the gain budget by 0.06 dB at fast and hot at 1.62 V, and the detector block, biased from a fixed current in its own deck, reads 1.7 to 2.4 dB off at three crossings. Both are listed in signoff/pending.
+
+### CPU time
+
+| Bench | Runs in `signoff run` | CPU per run |
+|---|---|---|
+| ac | 84 (four corners, 20 samples each for the step rows) | about 2 s |
+| noise, stab | 4 each | about 3 s |
+| iip3 | 4 | about 2 to 3 minutes |
+| startup | 8 (two ramps at four corners) | up to 10 s |
+| walk | 24 (four corners, 20 samples at tt) | about 6 to 8 minutes, 4.9 us simulated |
+| rtl | 1 | a few seconds |
+
+The core's extraction for simulation joins each device's fingers (layout/fingers.tcl). With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
 
 ## Set-up
 
