@@ -40,7 +40,7 @@ At ss_cold the constant-gm loop carried 14 uA against 44 uA at tt, and the macro
 With 1.75/0.15 um reference units at the input device's current density, 20 mismatch samples at tt spread the core current from 3.7 to 8.0 mA, because the loop holds only about 50 mV across Rs. The units are now 64/0.5 um with a 5.73 um wide Rs, and the same 20 samples give 5.9 to 6.8 mA and a step18 spread of 0.45 dB (ac at tt, schematic).
 
 ## Step devices at four times M1's density
-M2 and M3 were 300 and 150 um wide and each carried the whole core current, so the 18 dB step rested on M3's own threshold and a triode edge. All three input devices are now 600 um wide, and core_out sits at the same level in every step. The larger devices needed larger dividers (0.21 pF units), which loaded the antenna node in every step and took S11 to -6.0 dB at 850 MHz. Each divider is now connected by its own switch only in its step, which gave -8.7 dB before the bank was retuned.
+M2 and M3 were 300 and 150 um wide and each carried the whole core current, so the 18 dB step rested on M3's own threshold and a triode edge. All three input devices are now 600 um wide, and core_out sits at the same level in every step. The larger devices needed larger dividers (0.21 pF units), which loaded the antenna node in every step and took S11 to -6.0 dB at 850 MHz. Each divider is now connected by its own switch only in its step, which gave -8.7 dB before the bank was retuned (ac at tt, schematic, all three figures).
 
 ## Load set by the PMOS output resistance
 The 360/0.15 um PMOS load had about 148 ohm of output resistance at tt, less than RL. It is now 1080/0.45 um (about 830 ohm). The cascoded input then collapsed at ff_cold, where M1 at 0.23 V of Vds showed a gds of 20 mS and step18 read 19.6 dB. The cascode reference now gives M1 about 0.55 V of Vds, which holds step18 at 18.5 dB there (ac at ff_cold, schematic). A PMOS cascode was not used, because at 1.62 V only about 0.65 V is left above core_out.
@@ -55,10 +55,10 @@ With the feedback resistor at 253 ohm the NF was 4.00 dB at ss_hot (noise, schem
 The higher current and feedback resistor took K in high gain to 0.89 at 6.3 GHz, where |S11| reached 0.95 through the package. A 100 ohm resistor on 0.4 pF from the antenna node to ground adds loss there and little at 500 MHz. K is 1.59 at tt on the schematic, and 1.02 at ff_cold with the core extracted.
 
 ## Two-tone products near a null
-After the retune, high gain's products grew at 3.5 dB/dB between -30 and -25 dBm, near a null of the third-order term, and the measurement refused them. Between -25 and -20 dBm they grow at 3.1 dB/dB, so the iip3 deck now reads high gain at those levels.
+After the retune, high gain's products grew at 3.5 dB/dB between -30 and -25 dBm, near a null of the third-order term, and the measurement refused them. Between -25 and -20 dBm they grow at 3.1 dB/dB, so the iip3 deck now reads high gain at those levels (iip3 at tt, schematic).
 
 ## Detector reference choked at ss_cold
-The detector's 10 um enable switch, with its source near 0.77 V and its gate at 1.62 V, passed only 25.6 of the 35.7 uA offered at ss_cold. It is now 40 um wide.
+The detector's 10 um enable switch, with its source near 0.77 V and its gate at 1.62 V, passed only 25.6 of the 35.7 uA offered at ss_cold (a plain ngspice check of the detector's bias path with the kit's ss section). It is now 40 um wide.
 
 ## Layout
 The first extracted high-gain gain was 11.9 dB at tt, because the load current and core_out ran through the edge wiring. The cascode row now sits under the load with the drains rising into it, which gave 13.8 dB before the retune. A 5.73/0.5 um res_high_po cannot be drawn clean (its body is 0.34 um, under the 0.35 um rule), so the two short resistors that need it are 0.51 um long.
@@ -68,3 +68,9 @@ Raising Rc so that M1 gets about 0.55 V of Vds lifts vcas to within 0.1 to 0.25 
 
 ## Simulating the extracted core
 signoff's own extraction of the core gives one device a finger, about 930 in all, and the walk took more than 10 CPU minutes a run. `make layout` therefore also extracts the core with Magic and joins the fingers of each device into one device of nf fingers with the summed width and junctions (layout/fingers.tcl), which signoff takes as the core's extraction. The joined netlist read 0.09 dB more NF at ss_hot (4.02 against 3.93 dB with signoff's own, on the layout before the last retune), because the kit model's body resistances are fixed per device and 120 parallel fingers have 120 parallel body networks.
+
+## Divider row left unwired
+A five-row array for the 9 dB divider left the fifth row's units unconnected, because the script offsets each row's top-plate riser by 2.4 um and the fifth offset falls off a 10 um unit. signoff refused the extraction as not matching the schematic (ac at tt). The divider is now three rows of thirteen, point-symmetric about its middle unit.
+
+## Layout-only fault refused
+The first dead 18 dB device fault changed only the layout script. signoff then refused the extracted core as not matching the schematic, so the s11 row gave no value and the fault was not counted (a whole .ci/run on a clean clone, before this fix). The fault now ties M3's gate to ground in the schematic and the layout together, and the s11 row catches it.
