@@ -31,17 +31,22 @@ Vg18 g18_in 0 {g18*vdd}
 X1 vdd vss rfin out detp detn ghg g9 g18 ghg g9 g18 bypl bypb brk ben buf den kohstep
 Xload out load detp detn bench_load
 
+* solve with KLU, which a reset in the control loop would drop as an option command
+.option klu
+
 .control
 set num_threads=1
 option noinit
 save v(load)
-* High gain is read at -25 and -20 dBm. At -30 dBm its products sit near a
-* null of the third-order term and grow at 3.5 dB/dB, so no cubic law holds there.
+* Read high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm.
+* Higher tones shift the self-bias enough to bend the products off the cubic
+* law (high gain 2.3 dB/dB at ss_hot between -30 and -25 dBm, the 18 dB step
+* 2.5 dB/dB at ss_hot between -15 and -12 dBm).
 let levels = vector(4)
-let levels[0] = -25
-let levels[1] = -20
-let levels[2] = -15
-let levels[3] = -12
+let levels[0] = -35
+let levels[1] = -30
+let levels[2] = -21
+let levels[3] = -18
 let settled = 1
 let index = 0
 
@@ -50,6 +55,10 @@ let index = 0
 echo "# two-tone plan" > iip3.tones
 
 * run both steps at two levels each
+* The tones shift the self-bias loop, which rings for over a microsecond at
+* ss (about 700 ns a period), so each run lasts 1.8 us and is read over its
+* last 100 ns. Steps of 40 ps move the intercept by under 0.01 dB against
+* 20 ps and halve the time, and KLU saves another quarter.
 foreach run hg_lo hg_hi m18_lo m18_hi
   if index = 2
     alterparam ghg=0
@@ -58,20 +67,19 @@ foreach run hg_lo hg_hi m18_lo m18_hi
   let level = levels[index]
   alterparam level=$&level
   reset
-  tran 20p 600n 0 20p
+  tran 40p 1800n 0 40p
   write iip3_{$run}.raw v(load)
 
-  * Compare each product over 450 to 550 ns and 500 to 600 ns. The gate
-  * bias shifts with the tones and takes about 500 ns to settle in high
-  * gain. Indices count 20 ps steps.
+  * Compare each product over 1650 to 1750 ns and 1700 to 1800 ns. Indices
+  * count 40 ps steps.
   linearize v(load)
   let wave = v(load)
   let clock = time
   foreach product 490e6 520e6
-    let early_re = mean(wave[22500,27499] * cos(2 * pi * $product * clock[22500,27499]))
-    let early_im = mean(wave[22500,27499] * sin(2 * pi * $product * clock[22500,27499]))
-    let late_re = mean(wave[25000,29999] * cos(2 * pi * $product * clock[25000,29999]))
-    let late_im = mean(wave[25000,29999] * sin(2 * pi * $product * clock[25000,29999]))
+    let early_re = mean(wave[41250,43749] * cos(2 * pi * $product * clock[41250,43749]))
+    let early_im = mean(wave[41250,43749] * sin(2 * pi * $product * clock[41250,43749]))
+    let late_re = mean(wave[42500,44999] * cos(2 * pi * $product * clock[42500,44999]))
+    let late_im = mean(wave[42500,44999] * sin(2 * pi * $product * clock[42500,44999]))
     let change = abs(10 * log10((late_re^2 + late_im^2) / (early_re^2 + early_im^2)))
     echo "iip3: $run at $&level dBm, product at $product Hz moves $&change dB between the windows"
     if change > 0.2
@@ -89,8 +97,8 @@ if settled = 1
   let m18_hi = levels[3]
   echo f1 500e6 >> iip3.tones
   echo f2 510e6 >> iip3.tones
-  echo t0 500e-9 >> iip3.tones
-  echo t1 600e-9 >> iip3.tones
+  echo t0 1700e-9 >> iip3.tones
+  echo t1 1800e-9 >> iip3.tones
   echo hg_lo $&hg_lo >> iip3.tones
   echo hg_hi $&hg_hi >> iip3.tones
   echo m18_lo $&m18_lo >> iip3.tones

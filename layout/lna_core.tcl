@@ -41,9 +41,9 @@ dev Mpd $pmos {w 6.6 l 0.45 nf 1} {ibp ibp spd}
 dev Prl $pmos {w 4 l 0.15 nf 2} {release brk_b vdd}
 dev Pst $pmos {w 2 l 0.15 nf 1} {stretch brk_b vdd}
 dev Sbyp $pmos {w 2 l 0.15 nf 1} {pgl byp_b vdd}
-dev Tp1 $pmos {w 4 l 0.15 nf 1} {s1 window_c g1}
-dev Tp2 $pmos {w 2 l 0.15 nf 1} {s2 window_c g2}
-dev Tp3 $pmos {w 2 l 0.15 nf 1} {s3 window_c g3}
+dev Tp1 $pmos {w 20 l 0.15 nf 1} {vb wc1 g1}
+dev Tp2 $pmos {w 10 l 0.15 nf 1} {vb wc2 g2}
+dev Tp3 $pmos {w 10 l 0.15 nf 1} {vb wc3 g3}
 foreach {stem in out} {Ihg g_hg g_hg_b I9 g_m9 g_m9_b I18 g_m18 g_m18_b Ibrk brk brk_b} {
     dev ${stem}_p $pmos {w 1 l 0.15 nf 1} [list $out $in vdd]
     dev ${stem}_n $nmos {w 0.5 l 0.15 nf 1} [list $out $in vss]
@@ -52,8 +52,14 @@ dev Iw1_p $pmos {w 0.42 l 1 nf 1} {window_b stretch vdd}
 dev Iw1_n $nmos {w 0.42 l 1 nf 1} {window_b stretch vss}
 dev Iw2_p $pmos {w 2 l 0.15 nf 1} {window window_b vdd}
 dev Iw2_n $nmos {w 1 l 0.15 nf 1} {window window_b vss}
-dev Iw3_p $pmos {w 2 l 0.15 nf 1} {window_c window vdd}
-dev Iw3_n $nmos {w 1 l 0.15 nf 1} {window_c window vss}
+foreach {stem in k} {Whg g_hg 1 W9 g_m9 2 W18 g_m18 3} {
+    dev ${stem}_pa $pmos {w 1 l 0.15 nf 1} [list wc$k window vdd]
+    dev ${stem}_pb $pmos {w 1 l 0.15 nf 1} [list wc$k $in vdd]
+    dev ${stem}_na $nmos {w 1 l 0.15 nf 1} [list wc$k window wm$k]
+    dev ${stem}_nb $nmos {w 1 l 0.15 nf 1} [list wm$k $in vss]
+    dev ${stem}_ip $pmos {w 2 l 0.15 nf 1} [list wn$k wc$k vdd]
+    dev ${stem}_in $nmos {w 1 l 0.15 nf 1} [list wn$k wc$k vss]
+}
 
 # Size the input devices, cascode, hold and switches
 set units [expr {$input_nf / $input_unit_nf}]
@@ -75,15 +81,12 @@ dev Sf_9 $nmos [list w $finger l 0.15 nf 6] {m9 f_m9 rfin}
 dev Sf_18 $nmos [list w $finger l 0.15 nf 12] {m18 f_m18 rfin}
 dev Sbs $nmos [list w $finger l 0.15 nf 12] {mbs byp vss}
 dev Sbt $nmos [list w $finger l 0.15 nf 12] {mbt byp out}
-dev Son1 $nmos {w 4 l 0.15 nf 1} {vb g_hg s1}
 dev Soff1 $nmos {w 0.5 l 0.15 nf 1} {g1 g_hg_b vss}
-dev Tn1 $nmos {w 2 l 0.15 nf 1} {s1 window g1}
-dev Son2 $nmos {w 2 l 0.15 nf 1} {vb g_m9 s2}
-dev Soff2 $nmos {w 2 l 0.15 nf 1} {s2 g_m9_b vss}
-dev Tn2 $nmos {w 1 l 0.15 nf 1} {s2 window g2}
-dev Son3 $nmos {w 2 l 0.15 nf 1} {vb g_m18 s3}
-dev Soff3 $nmos {w 2 l 0.15 nf 1} {s3 g_m18_b vss}
-dev Tn3 $nmos {w 1 l 0.15 nf 1} {s3 window g3}
+dev Tn1 $nmos {w 10 l 0.15 nf 1} {vb wn1 g1}
+dev Soff2 $nmos {w 1 l 0.15 nf 1} {g2 g_m9_b vss}
+dev Tn2 $nmos {w 5 l 0.15 nf 1} {vb wn2 g2}
+dev Soff3 $nmos {w 1 l 0.15 nf 1} {g3 g_m18_b vss}
+dev Tn3 $nmos {w 5 l 0.15 nf 1} {vb wn3 g3}
 
 # Order the feedback bank in common centroid
 # The row is a palindrome, so every group's centroid falls on the middle unit,
@@ -123,9 +126,9 @@ dev Rth [res 1p41] {l 40} {core_out hold_gate}
 dev Rdp [res 1p41] {l 20} {vdd spd}
 dev Rpf [res 1p41] {l 20} {ibp pgl}
 lappend long_row Rdc Rb Rd9 Rd18 Rth Rdp Rpf
-lappend long_row {*}[chain Rg1 4 1p41 50 {s1 g1}]
-lappend long_row {*}[chain Rg2 10 0p35 50 {s2 g2}]
-lappend long_row {*}[chain Rg3 10 0p35 50 {s3 g3}]
+lappend long_row {*}[chain Rg1 4 1p41 50 {vb g1}]
+lappend long_row {*}[chain Rg2 10 0p35 50 {vb g2}]
+lappend long_row {*}[chain Rg3 10 0p35 50 {vb g3}]
 lappend long_row {*}[chain Rnfb 2 1p41 40 {nfb vss}]
 lappend long_row {*}[chain Rbh 10 1p41 53 {hold_gate vss}]
 lappend long_row {*}[chain Rst 7 0p35 50 {stretch vss}]
@@ -498,7 +501,7 @@ set cursor -2.0
 set left 2.0
 
 # Draw the PMOS row in one n-well with its guard ring
-set pmos_row {Mpl Mpd Prl Pst Sbyp Tp1 Tp2 Tp3 Ihg_p I9_p I18_p Ibrk_p Iw1_p Iw2_p Iw3_p}
+set pmos_row {Mpl Mpd Prl Pst Sbyp Tp1 Tp2 Tp3 Ihg_p I9_p I18_p Ibrk_p Iw1_p Iw2_p Whg_pa Whg_pb Whg_ip W9_pa W9_pb W9_ip W18_pa W18_pb W18_ip}
 row $pmos_row 1.0 $left
 read_geometry
 set here $stack
@@ -541,7 +544,7 @@ set bottom [expr {[row_bottom $input_row] - 1.2}]
 ring p [expr {$left - 2.0}] [expr {$bottom - 0.8}] [expr {$right - 3.0}] [expr {$cursor + 1.4}] vss
 set cursor [channel [expr {$bottom - 1.2}]]
 
-nmos_row {Sd9 Sd18 Sf_hg Sf_9 Sf_18 Sbs Sbt Son1 Soff1 Tn1 Son2 Soff2 Tn2 Son3 Soff3 Tn3 Ihg_n I9_n I18_n Ibrk_n Iw1_n Iw2_n Iw3_n} {} {}
+nmos_row {Sd9 Sd18 Sf_hg Sf_9 Sf_18 Sbs Sbt Soff1 Tn1 Soff2 Tn2 Soff3 Tn3 Ihg_n I9_n I18_n Ibrk_n Iw1_n Iw2_n Whg_na Whg_nb Whg_in W9_na W9_nb W9_in W18_na W18_nb W18_in} {} {}
 
 # Draw the resistor rows, chains linked at alternate ends
 foreach names [list $short_row $long_row] {

@@ -22,6 +22,11 @@ XI18_n g_m18_b g_m18 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 XRt core_out vb vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 700 ohm, charges Cg1 in about 25 ns
 XRb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=24 $ 5.5k, vb at 0.89 of core_out
 
+* Every gate resistor hangs on vb itself, and a gate outside its step is
+* grounded at the gate. A series switch from vb sits near 0.83 V at ss_cold,
+* where neither an NMOS nor a PMOS turns on, and the loop then crawled for
+* microseconds after each make.
+
 * high-gain input device
 XCg1_1 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_2 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -34,11 +39,10 @@ XCg1_8 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_9 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_10 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_11 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRg1 s1 g1 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
-XSon1 vb g_hg s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRg1 vb g1 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
 XSoff1 g1 g_hg_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 800 ohm, M1 off 20 ns into the break and after Mhold has taken over
-XTn1 s1 window g1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts Rg1 in the settling window
-XTp1 s1 window_c g1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTn1 vb wn1 g1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ shorts Rg1 in the window, wide because both ends sit near vb
+XTp1 vb wc1 g1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XM1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ gm near 105 mS at 8.8 mA
 
 * 9 dB input device behind its divider
@@ -75,11 +79,10 @@ XC9b_11 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_12 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_13 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_14 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRg2 s2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
-XSon2 vb g_m9 s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSoff2 s2 g_m9_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn2 s2 window g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp2 s2 window_c g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRg2 vb g2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
+XSoff2 g2 g_m9_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the divider in about 10 ns
+XTn2 vb wn2 g2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of M1's, for a third of its gate capacitance
+XTp2 vb wc2 g2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM2 d1 g2 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ M1's size, so every step runs at M1's current density
 
 * 18 dB input device behind its divider
@@ -104,11 +107,10 @@ XC18b_10 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_11 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_12 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_13 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRg3 s3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
-XSon3 vb g_m18 s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSoff3 s3 g_m18_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTn3 s3 window g3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp3 s3 window_c g3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRg3 vb g3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 465k on the divider keeps the self-bias loop's crossover below 10 MHz
+XSoff3 g3 g_m18_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTn3 vb wn3 g3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XTp3 vb wc3 g3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM3 d1 g3 vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.5 pd=634.8 ps=645.4 $ M1's size, so every step runs at M1's current density
 
 * settling window after each make
@@ -128,8 +130,28 @@ XIw1_p window_b stretch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 
 XIw1_n window_b stretch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIw2_p window window_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIw2_n window window_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIw3_p window_c window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIw3_n window_c window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* window of the step that is made
+* Each gate's window switch opens only in its own step, so the gates of the
+* other steps stay on ground through their off switches.
+XWhg_pa wc1 window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhg_pb wc1 g_hg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhg_na wc1 window wm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhg_nb wm1 g_hg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWhg_ip wn1 wc1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWhg_in wn1 wc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW9_pa wc2 window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW9_pb wc2 g_m9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW9_na wc2 window wm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW9_nb wm2 g_m9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW9_ip wn2 wc2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XW9_in wn2 wc2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW18_pa wc3 window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW18_pb wc3 g_m18 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW18_na wc3 window wm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW18_nb wm3 g_m18 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW18_ip wn3 wc3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XW18_in wn3 wc3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load holder for the break
 * With no input device on, the load current would drive core_out to a rail

@@ -74,3 +74,12 @@ A five-row array for the 9 dB divider left the fifth row's units unconnected, be
 
 ## Layout-only fault refused
 The first dead 18 dB device fault changed only the layout script. signoff then refused the extracted core as not matching the schematic, so the s11 row gave no value and the fault was not counted (a whole .ci/run on a clean clone, before this fix). The fault now ties M3's gate to ground in the schematic and the layout together, and the s11 row catches it.
+
+## Gate-bias switch in its dead zone
+The walk at ss_cold left core_out near the supply for microseconds after each make, and its 9 dB step read 2 dB in high gain (walk at ss_cold, extracted). vb sat near 0.83 V, and the series switch that fed it to the active gate resistor, an NMOS with its gate at 1.62 V, was below threshold there. A PMOS beside it, also near its threshold, let the walk count four steps, but core_out still wandered by 100 mV through the readings. Each gate resistor now hangs on vb directly, a gate outside its step is grounded at the gate, and only the make's own window switch shorts its resistor. The window switches are five times wider, because both ends sit near vb, and the detector error at ss_cold fell from 2.3 to 0.44 dB (walk at ss_cold, schematic).
+
+## Two-tone runs at the slow corners
+At ss_hot and ss_cold the products still moved 0.2 to 1.8 dB between the last two windows of a 600 ns run. The tones shift core_out's DC by about 0.1 V, and the self-bias loop then rings with a period of about 700 ns and a damping ratio near 0.3. Each run now lasts 1.8 us at 40 ps steps, which move the intercept by under 0.01 dB against 20 ps, with KLU as a netlist option (as a control-block option it was dropped by each reset). High gain is read at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, because at the former levels the shifted bias bent the products to 2.3 and 2.5 dB/dB at ss_hot (iip3 at every corner, extracted).
+
+## Self-bias loop rings at ss
+Below about 10 MHz core_out sees Cfb and the vrl capacitors through RL, about 70 pF, which puts a second pole near the crossover of the self-bias loop. The loop rings with a period near 700 ns at ss (iip3 and walk at ss_cold, extracted). The walk and the two-tone deck wait it out, and no row covers frequencies under 10 MHz. A gate resistor large enough to move the crossover well under that pole would slow each make beyond the walk's reading time, so the loop is left as it is.
