@@ -259,3 +259,93 @@ failing cases are the review's own.
      - budget
      - accepted; the drawn core is 350 by 613 um
      - ``make layout``
+
+Review of the changed gate-bias network
+---------------------------------------
+
+The gate-bias network changed after the corners were closed: each gate
+resistor now hangs on vb directly, an idle gate is grounded at the gate, and
+each window switch opens only in its own step and is five times wider. The
+change was reviewed against the specification and the architecture by a
+reviewer with no part in it, with short simulations of its own (schematic
+and extracted, ac, stab and walk). The figures in the failing cases are the
+review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - An idle gate resistor runs from vb to its grounded gate. M1's
+       46 kohm carried 15 to 17 uA, core_out sat 14 mV higher in the 9 and
+       18 dB steps, and the PMOS load's margin fell to 84 mV at ss_hot
+     - budget
+     - Rg1 raised to 150 kohm and vb's tap to 0.90; least margin 105 mV at
+       ss_hot. A switched ballast that loads vb equally in every step was
+       not added
+     - ``make margins``
+   * - D2
+     - While a window is open its wide switch joins vb, which carries 0.89
+       of core_out's signal, to the gate. With the window held on,
+       high-gain gain fell 1.45 dB at tt. The window ends 361 ns after the
+       make at tt but 841 ns at ss_cold, so there it covers the readings
+     - low, no row missed
+     - not changed; the gains read in the walk at ss_cold match the ac
+       bench within 0.01 dB, because the switch barely conducts there. A
+       window timed from the reference current, or by the controller's
+       clock, would end it before the readings at every corner
+     - ``walk`` at every corner
+   * - D3
+     - When the window closes the wide switch kicks the gate by up to
+       8.7 mV (tt, high gain), which lands in the no-signal segment at
+       ss_hot and ff_cold
+     - budget
+     - not changed; the detector row is met at every corner with the
+       readings as they are
+     - ``walk``; its settling figures stop at the start of the no-signal
+       segment
+   * - D4
+     - The wider switches add 0.03 to 0.10 dB of high-gain gain loss and
+       up to 0.04 dB of S11
+     - none
+     - none; the S11 margin stays open (review-L8)
+     - ``ac``
+   * - D5
+     - Leakage of the off switches at ss_hot: 6 pA through 465 kohm
+     - none
+     - none
+     - ``ac`` at ss_hot and ff_cold
+   * - D6
+     - Glitches of the per-step window logic at a make or a break
+     - none
+     - none; the window is always high before the make, and each idle
+       step's window line stayed under 0.06 V in the walk
+     - ``walk``
+   * - D7
+     - Reset and bypass: every gate, vb and core_out at a few uV or less
+     - none
+     - none
+     - ``ac`` bypass rows
+   * - D8
+     - The follower's gate goes 0.48 V above the supply at the first make
+       at tt (schematic), against the 0.3 V aimed for
+     - low
+     - not changed; listed with the aims that are missed
+     - ``walk`` prints rail_excess_v
+   * - D9
+     - At ss_cold the 18 dB step's core_out is not within 10 mV at the
+       start of the no-signal segment
+     - low
+     - not changed; the detector error there is 0.76 dB
+     - ``walk`` at ss_cold
+   * - D10
+     - With the window held on, high gain's K is negative at 10 MHz, as it
+       was with the old network; the divider steps improved
+     - none
+     - none; the window is open only after a make
+     - ``stab``

@@ -119,14 +119,14 @@ set short_row [concat $bank_row {RL Rdl1 Rdl2 Rdl3 Rdl4 Rbs Rdmp Rbt Rt}]
 # Split the long resistors into equal series units
 set long_row {}
 dev Rdc [res 1p41] {l 40} {rfin vss}
-dev Rb [res 1p41] {l 24} {vb vss}
+dev Rb [res 1p41] {l 26.2} {vb vss}
 dev Rd9 [res 1p41] {l 40} {t9 vss}
 dev Rd18 [res 1p41] {l 40} {t18 vss}
 dev Rth [res 1p41] {l 40} {core_out hold_gate}
 dev Rdp [res 1p41] {l 20} {vdd spd}
 dev Rpf [res 1p41] {l 20} {ibp pgl}
 lappend long_row Rdc Rb Rd9 Rd18 Rth Rdp Rpf
-lappend long_row {*}[chain Rg1 4 1p41 50 {vb g1}]
+lappend long_row {*}[chain Rg1 4 0p35 40 {vb g1}]
 lappend long_row {*}[chain Rg2 10 0p35 50 {vb g2}]
 lappend long_row {*}[chain Rg3 10 0p35 50 {vb g3}]
 lappend long_row {*}[chain Rnfb 2 1p41 40 {nfb vss}]

@@ -20,7 +20,7 @@ XI18_n g_m18_b g_m18 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 
 * shared gate bias from core_out
 XRt core_out vb vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 700 ohm, charges Cg1 in about 25 ns
-XRb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=24 $ 5.5k, vb at 0.89 of core_out
+XRb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=26.2 $ 6.3k, vb at 0.90 of core_out
 
 * Every gate resistor hangs on vb itself, and a gate outside its step is
 * grounded at the gate. A series switch from vb sits near 0.83 V at ss_cold,
@@ -39,7 +39,7 @@ XCg1_8 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_9 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_10 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_11 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRg1 vb g1 vss sky130_fd_pr__res_high_po w=1.41 l=200 $ 46k makes the gate the dominant pole of the self-bias loop
+XRg1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150k, light on vb while M1 is off
 XSoff1 g1 g_hg_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 800 ohm, M1 off 20 ns into the break and after Mhold has taken over
 XTn1 vb wn1 g1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ shorts Rg1 in the window, wide because both ends sit near vb
 XTp1 vb wc1 g1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6

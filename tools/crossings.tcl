@@ -315,8 +315,7 @@ lappend lines "buffer and detector are copies of benches/blocks/BENCH.sp with th
 lappend lines "Limits of ac, startup and stab are the rows of $limits_file. The buffer and detector have no row of their own:"
 lappend lines "the buffer is held to its -1.5 dB of the gain budget, the detector to the 1.5 dB of the detector row"
 lappend lines "(amplitude read back through data/detector_curve.tsv against the amplitude at out) and to its 100 ns settling budget."
-lappend lines "Note that the detector deck feeds its bias from a fixed 50 uA, not from the constant-gm reference, so its"
-lappend lines "error at a crossing does not show the tracking of the gain stage's gm times R that the macro relies on."
+lappend lines "The detector deck biases the detector from lna_bias, as the macro does."
 lappend lines ""
 foreach crossing $crossings {
     set passives [expr {[dict get $crossing res] eq "nom" ? "typical passives" : "res [dict get $crossing res], cap [dict get $crossing cap]"}]

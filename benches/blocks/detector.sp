@@ -4,16 +4,20 @@
 .option wnflag=1
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/lna_detector.spice
+.include ../../spice/lna_bias.spice
 .param vdd=1.8 out_dc=0.97 kick=0.5 amp1_mv=20 amp2_mv=75
 
-* supplies, and a PMOS mirror standing in for the bias block
+* supplies and the macro's own bias block, on its own supply
 Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Vbias vbias 0 {vdd}
+Xbias vbias 0 vlogic vcas ibp ibuf idet_source lna_bias
+Videt idet_source idet 0
+
+* PMOS mirror for the detector held off
 Vref vref 0 {vdd}
 Iprogram program 0 50u
 XPprogram program program vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPsource idet_source program vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Videt idet_source idet 0
-Vlogic vlogic 0 {vdd}
 
 * enable and break through kit buffers
 Ven en_in 0 pwl(0 {vdd} 2300n {vdd} 2300.1n 0)

@@ -4,15 +4,13 @@
 .option wnflag=1
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/lna_detector.spice
+.include ../../spice/lna_bias.spice
 .param vdd=1.8 out_dc=0.97 amp_mv=100
 
-* supplies, and a PMOS mirror standing in for the bias block
+* supplies and the macro's own bias block
 Vdd vdd 0 {vdd}
-Vref vref 0 {vdd}
-Iprogram program 0 50u
-XPprogram program program vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPsource idet program vref vref sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Vlogic vlogic 0 {vdd}
+Xbias vdd 0 vlogic vcas ibp ibuf idet lna_bias
 
 * enable, and one break to start from the no-signal level
 Ven en_in 0 {vdd}
