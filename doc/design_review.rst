@@ -192,7 +192,9 @@ Faults found in the first circuits
      - S11 without margin (-7.14 dB)
      - eats the S11 margin
      - the idle dividers are switched off the antenna node and the bank was
-       retuned; the worst S11 is -7.8 dB at ss_hot with the core extracted,
+       retuned; the worst S11 is -7.7 dB at ss_hot with the core extracted
+       (-7.8 dB before the gate-bias change), three attempts in
+       doc/attempts.md,
        short of the planned 2 dB
      - ``ac`` at every corner, extracted; the margin stays open
 
@@ -257,7 +259,7 @@ failing cases are the review's own.
    * - C7
      - The capacitor area is about 51,500 um2 against a budget of 40,000
      - budget
-     - accepted; the drawn core is 350 by 613 um
+     - accepted; the drawn core is 390 by 623 um
      - ``make layout``
 
 Review of the changed gate-bias network

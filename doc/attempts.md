@@ -4,7 +4,7 @@ Rows and aims that stay open after three attempts, each with what was changed an
 
 ## S11 margin (aim -9 dB at the worst corner)
 
-The s11 row (at most -7 dB) is met. The worst figure is -7.8 dB at ss_hot, at 850 MHz in the 18 dB step, against the planned 2 dB of margin. In that step the die looks like 78 ohm in parallel with 2.6 pF (2.6 pF on the extracted core, 1.2 pF on the schematic), where about 0.4 pF would suit the 2 nH package. The largest single load is M1's gate network, which hangs on the antenna node through Cg1 in every step but high gain. The 9 and 18 dB dividers, the damper, the pad and the wiring of core_out and the feedback node add the rest. Rin cannot be lowered instead, because the 9 dB step is already at 40 ohm at 170 MHz at ff_cold.
+The s11 row (at most -7 dB) is met. The worst figure is -7.7 dB at ss_hot (.ci/run on commit 2c53358), -7.8 dB before the gate-bias change, at 850 MHz in the 18 dB step, against the planned 2 dB of margin. In that step the die looks like 78 ohm in parallel with 2.6 pF (2.6 pF on the extracted core, 1.2 pF on the schematic), where about 0.4 pF would suit the 2 nH package. The largest single load is M1's gate network, which hangs on the antenna node through Cg1 in every step but high gain. The 9 and 18 dB dividers, the damper, the pad and the wiring of core_out and the feedback node add the rest. Rin cannot be lowered instead, because the 9 dB step is already at 40 ohm at 170 MHz at ff_cold.
 
 | Attempt | Change | Worst S11 at ss_hot | Cost |
 |---|---|---|---|
