@@ -88,7 +88,7 @@ Below about 10 MHz core_out sees Cfb and the vrl capacitors through RL, about 70
 With every gate resistor on vb, an idle gate's resistor runs from vb to its grounded gate. The 46 kohm on M1's gate lifted core_out by about 14 mV in the 9 and 18 dB steps, and the PMOS load's margin fell to 84 mV at ss_hot (make margins, schematic). Rg1 is now 150 kohm and vb taps 0.90 of core_out instead of 0.89, which gives at least 105 mV there. The larger Rg1 also moves the self-bias loop's crossover further under the core_out pole.
 
 ## Detector bleed in triode at ss_hot
-Every step's detector-derived gain read about 1 dB low at ss_hot, the 9 dB step 1.58 dB (walk at ss_hot, extracted). The gain stage's drain sat at only 0.72 V there, so the 1 um peak device left its hold node 30 to 70 mV above ground, and the bleed device under it ran in triode at 0.3 uA instead of about 1.3 uA. The peak devices are now 3 um for a lower Vgs, and the gain stage is 12 um on a 3.4 kohm load (w=1.41, where the old w=1 was not one of the allowed widths), so its drain sits near 1 V at tt. The error at ss_hot fell to 0.84 dB. The weak-inversion conversion still scales with kT/q, about 0.8 dB at the 9 dB step's level between 27 and 85 C.
+Every step's detector-derived gain read about 1 dB low at ss_hot, the 9 dB step 1.58 dB (walk at ss_hot, extracted). The gain stage's drain sat at only 0.72 V there, so the 1 um peak device left its hold node 30 to 70 mV above ground, and the bleed device under it ran in triode at 0.3 uA instead of about 1.3 uA. The peak devices are now 3 um for a lower Vgs, and the gain stage is 12 um on a 3.4 kohm load (w=1.41, where the old w=1 was not one of the allowed widths), so its drain sits near 1 V at tt. The error at ss_hot fell to 0.84 dB, and the worst over the four corners is 1.16 dB at ff_cold (walk at every corner, extracted, .ci/run on commit 2c53358). The weak-inversion conversion still scales with kT/q, about 0.8 dB at the 9 dB step's level between 27 and 85 C.
 
 ## Curve taken from a stand-in bias
 The typical curve and the detector's block bench biased the detector from a fixed 50 uA, but lna_bias gives it about 60 uA at tt, which moved every walk reading by 0.2 to 0.5 dB. Both decks now bias the detector from lna_bias itself, and the curve was regenerated.
