@@ -34,6 +34,12 @@ Xload out load detp detn bench_load
 * solve with KLU, which a reset in the control loop would drop as an option command
 .option klu
 
+* run length, time step and read window
+.param tstop=1800n tstep=40p twin=100n
+.csparam tstop={tstop}
+.csparam tstep={tstep}
+.csparam twin={twin}
+
 .control
 set num_threads=1
 option noinit
@@ -49,6 +55,13 @@ let levels[2] = -21
 let levels[3] = -18
 let settled = 1
 let index = 0
+
+* index the two windows, the last one and one half a window earlier
+let width = floor(twin / tstep + 0.5)
+let last = floor(tstop / tstep + 0.5) - 1
+let late = last - width + 1
+let early = late - width / 2
+let early_last = last - width / 2
 
 * Start the tone plan empty. Its keys are added only when every run
 * settled, so a stale plan from an earlier run is never read.
@@ -67,19 +80,18 @@ foreach run hg_lo hg_hi m18_lo m18_hi
   let level = levels[index]
   alterparam level=$&level
   reset
-  tran 40p 1800n 0 40p
+  tran $&tstep $&tstop 0 $&tstep
   write iip3_{$run}.raw v(load)
 
-  * Compare each product over 1650 to 1750 ns and 1700 to 1800 ns. Indices
-  * count 40 ps steps.
+  * compare each product over both windows
   linearize v(load)
   let wave = v(load)
   let clock = time
   foreach product 490e6 520e6
-    let early_re = mean(wave[41250,43749] * cos(2 * pi * $product * clock[41250,43749]))
-    let early_im = mean(wave[41250,43749] * sin(2 * pi * $product * clock[41250,43749]))
-    let late_re = mean(wave[42500,44999] * cos(2 * pi * $product * clock[42500,44999]))
-    let late_im = mean(wave[42500,44999] * sin(2 * pi * $product * clock[42500,44999]))
+    let early_re = mean(wave[$&early,$&early_last] * cos(2 * pi * $product * clock[$&early,$&early_last]))
+    let early_im = mean(wave[$&early,$&early_last] * sin(2 * pi * $product * clock[$&early,$&early_last]))
+    let late_re = mean(wave[$&late,$&last] * cos(2 * pi * $product * clock[$&late,$&last]))
+    let late_im = mean(wave[$&late,$&last] * sin(2 * pi * $product * clock[$&late,$&last]))
     let change = abs(10 * log10((late_re^2 + late_im^2) / (early_re^2 + early_im^2)))
     echo "iip3: $run at $&level dBm, product at $product Hz moves $&change dB between the windows"
     if change > 0.2
@@ -97,8 +109,9 @@ if settled = 1
   let m18_hi = levels[3]
   echo f1 500e6 >> iip3.tones
   echo f2 510e6 >> iip3.tones
-  echo t0 1700e-9 >> iip3.tones
-  echo t1 1800e-9 >> iip3.tones
+  let read_from = tstop - twin
+  echo t0 $&read_from >> iip3.tones
+  echo t1 $&tstop >> iip3.tones
   echo hg_lo $&hg_lo >> iip3.tones
   echo hg_hi $&hg_hi >> iip3.tones
   echo m18_lo $&m18_lo >> iip3.tones

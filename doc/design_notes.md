@@ -76,7 +76,7 @@ A five-row array for the 9 dB divider left the fifth row's units unconnected, be
 The first dead 18 dB device fault changed only the layout script. signoff then refused the extracted core as not matching the schematic, so the s11 row gave no value and the fault was not counted (a whole .ci/run on a clean clone, before this fix). The fault now ties M3's gate to ground in the schematic and the layout together, and the s11 row catches it.
 
 ## Gate-bias switch in its dead zone
-The walk at ss_cold left core_out near the supply for microseconds after each make, and its 9 dB step read 2 dB in high gain (walk at ss_cold, extracted). vb sat near 0.83 V, and the series switch that fed it to the active gate resistor, an NMOS with its gate at 1.62 V, was below threshold there. A PMOS beside it, also near its threshold, let the walk count four steps, but core_out still wandered by 100 mV through the readings. Each gate resistor now hangs on vb directly, a gate outside its step is grounded at the gate, and only the make's own window switch shorts its resistor. The window switches are five times wider, because both ends sit near vb, and the detector error at ss_cold fell from 2.3 to 0.44 dB (walk at ss_cold, schematic).
+The walk at ss_cold left core_out near the supply for microseconds after each make, and high gain read 2.1 dB and the 9 dB step -14.9 dB (walk at ss_cold, extracted, .ci/run on f673494). vb sat near 0.83 V, and the series switch that fed it to the active gate resistor, an NMOS with its gate at 1.62 V, was below threshold there. A PMOS beside it, also near its threshold, let the walk count four steps, but core_out still wandered by 100 mV through the readings. Each gate resistor now hangs on vb directly, a gate outside its step is grounded at the gate, and only the make's own window switch shorts its resistor. The window switches are five times wider, because both ends sit near vb, and the detector error at ss_cold fell from 2.3 to 0.44 dB (walk at ss_cold, schematic).
 
 ## Two-tone runs at the slow corners
 At ss_hot and ss_cold the products still moved 0.2 to 1.8 dB between the last two windows of a 600 ns run. The tones shift core_out's DC by about 0.1 V, and the self-bias loop then rings with a period of about 700 ns and a damping ratio near 0.3. Each run now lasts 1.8 us at 40 ps steps, which move the intercept by under 0.01 dB against 20 ps, with KLU as a netlist option (as a control-block option it was dropped by each reset). High gain is read at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, because at the former levels the shifted bias bent the products to 2.3 and 2.5 dB/dB at ss_hot (iip3 at every corner, extracted).
@@ -91,4 +91,4 @@ With every gate resistor on vb, an idle gate's resistor runs from vb to its grou
 Every step's detector-derived gain read about 1 dB low at ss_hot, the 9 dB step 1.58 dB (walk at ss_hot, extracted). The gain stage's drain sat at only 0.72 V there, so the 1 um peak device left its hold node 30 to 70 mV above ground, and the bleed device under it ran in triode at 0.3 uA instead of about 1.3 uA. The peak devices are now 3 um for a lower Vgs, and the gain stage is 12 um on a 3.4 kohm load (w=1.41, where the old w=1 was not one of the allowed widths), so its drain sits near 1 V at tt. The error at ss_hot fell to 0.84 dB, and the worst over the four corners is 1.16 dB at ff_cold (walk at every corner, extracted, .ci/run on commit 2c53358). The weak-inversion conversion still scales with kT/q, about 0.8 dB at the 9 dB step's level between 27 and 85 C.
 
 ## Curve taken from a stand-in bias
-The typical curve and the detector's block bench biased the detector from a fixed 50 uA, but lna_bias gives it about 60 uA at tt, which moved every walk reading by 0.2 to 0.5 dB. Both decks now bias the detector from lna_bias itself, and the curve was regenerated.
+The typical curve and the detector's block bench biased the detector from a fixed 50 uA, but lna_bias gives it about 60 uA at tt, which moved every walk reading by 0.2 to 0.5 dB (walk at ff_cold and ss_cold, schematic, read through a private curve taken at 60 uA against the committed one). Both decks now bias the detector from lna_bias itself, and the curve was regenerated.
