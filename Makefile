@@ -6,6 +6,8 @@ all: synth
 include logic/Makefile.inc
 include tools/Makefile.inc
 include layout/Makefile.inc
+include model/Makefile.inc
+include tester/Makefile.inc
 
 # Run the measurement tests
 test:

@@ -1,0 +1,1 @@
+# kohstep behavioural model build

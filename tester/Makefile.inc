@@ -1,0 +1,1 @@
+# kohstep production tester
