@@ -8,3 +8,8 @@ margins:
 # Run each block's shortest bench at the crossings of supply, temperature and process
 crossings:
 	tclsh tools/crossings.tcl
+
+# Plot the datasheet's curves at tt with the core extracted
+.PHONY: curves
+curves:
+	tclsh tools/curves.tcl
