@@ -11,9 +11,9 @@ LOGIC_RTL     := $(LOGIC_TOP)/rtl/lna_ctrl.sv
 LOGIC_NETLIST := $(LOGIC_BUILD)/lna_ctrl.v
 LOGIC_VVP     := $(LOGIC_BUILD)/lna_ctrl.vvp
 LOGIC_WALK    := $(LOGIC_BUILD)/ctrl_walk
-LOGIC_BENCH   := $(LOGIC_TOP)/tests/rtl/ctrl_tb.sv
+LOGIC_BENCH   := $(LOGIC_TOP)/tests/rtl/lna_switches.sv $(LOGIC_TOP)/tests/rtl/ctrl_tb.sv
 
-.PHONY: synth cosim ctrl-walk rtl-check gate-check
+.PHONY: synth cosim ctrl-walk rtl-check gate-check flow-check
 
 synth: $(LOGIC_NETLIST)
 
@@ -40,9 +40,13 @@ $(LOGIC_VVP): $(LOGIC_NETLIST) $(LOGIC_TOP)/logic/lna_ctrl_cosim.v
 # Plain ngspice does not expand $$ROOT in the d_cosim path, so the deck and the
 # subcircuit are copied with the project path written in, and the models, the
 # kit cells and the temperature that signoff would supply are put in front.
+# The compiled netlist is the one of this build folder, so a run with another
+# LOGIC_BUILD leaves build/logic/ alone.
 ctrl-walk: $(LOGIC_VVP)
 	@mkdir -p $(LOGIC_WALK)
-	sed 's|$$ROOT|$(LOGIC_TOP)|g' $(LOGIC_TOP)/spice/lna_ctrl_cosim.spice > $(LOGIC_WALK)/lna_ctrl_cosim.spice
+	sed -e 's|$$ROOT/build/logic/lna_ctrl.vvp|$(LOGIC_VVP)|' -e 's|$$ROOT|$(LOGIC_TOP)|g' \
+	  $(LOGIC_TOP)/spice/lna_ctrl_cosim.spice > $(LOGIC_WALK)/lna_ctrl_cosim.spice
+	@grep -q '"$(LOGIC_VVP)"' $(LOGIC_WALK)/lna_ctrl_cosim.spice
 	{ echo "* kohstep controller walk at typical"; \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	  echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; \
@@ -75,5 +79,9 @@ gate-check: $(LOGIC_NETLIST)
 	  grep -v "^failures = " ctrl_tb_gate.log; \
 	  grep "^failures = " ctrl_tb_gate.log || echo "failures = 1"; \
 	  grep -q "^failures = 0$$" ctrl_tb_gate.log
+
+# Place and route the controller with the stock OpenROAD flow into build/flow/
+flow-check:
+	tclsh $(LOGIC_TOP)/logic/flow.tcl
 
 .DEFAULT_GOAL := $(LOGIC_GOAL)

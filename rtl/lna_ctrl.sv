@@ -50,15 +50,18 @@ module lna_ctrl (
     assign stable    = step_sync == step_last;
     assign next_code = code + 2'd1;
 
-    // Count three clocks out of reset or test mode before taking a code
-    // Both compared samples are then taken in normal mode. Samples left over
-    // from the tester clock are stale and could pass as a stable code.
+    // Count three clocks after the release or test mode before taking a code
+    // Both compared samples are then taken once run is high and in normal
+    // mode. A sample from the clock that meets the release, or left over from
+    // the tester clock, is stale and could pass as a stable code.
     assign ready = warm == 2'd3;
 
     // Choose the target and break on the rising edge
     // After reset in test mode the falling edge of the second clk pulse makes
     // high gain. The first rising edge only sets release_meta, and the second
-    // releases run and loads the high-gain target.
+    // releases run and loads the high-gain target. That load reads the first
+    // synchroniser stage, which is safe only because the tester releases
+    // rst_n with clk low, and test_en masks it in normal mode.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             warm    <= 2'd0;
@@ -69,7 +72,6 @@ module lna_ctrl (
             buf_en  <= 1'b0;
             det_en  <= 1'b0;
         end else if (!run) begin
-            warm <= warm + 2'd1;
             if (test_en && release_meta) begin
                 target  <= 4'b0001;
                 bias_en <= 1'b1;
