@@ -73,8 +73,11 @@ Findings against the plan
      - planted fault ``tests/faults/dead_m18.patch`` is caught by the ``s11``
        row (S11 -4.5 dB at tt with the fault), and ``walk`` prints each
        step's supply current
-     - ``signoff run`` fault list; the tester procedure's current window is
-       not built yet (pending)
+     - ``signoff run`` fault list, and the tester procedure
+       (tester/kohstep_tester.tcl), which holds each step's supply current
+       to a window. With the fault's core part on the schematic the walk at
+       tt reads the 18 dB step about 10 dB low at 6.6 mA, and the procedure
+       fails it on both (``tests/meas/tester.test``)
    * - R10
      - Every break parked core_out at VDD and kicked the detector
      - breaks the detector rows
@@ -122,8 +125,9 @@ Cases from the second review of the plan
      - the tester applies the wrong limits
      - the falling edge of pulse 2 after reset release makes high gain, and
        each later pulse makes the next step
-     - ``make ctrl-walk``, ``make rtl-check`` and ``walk``; the Tcl tester
-       procedure is not built yet (pending)
+     - ``make ctrl-walk``, ``make rtl-check`` (the tester's pulse sequence
+       at the walk's timing) and ``walk``, whose readings the tester
+       procedure judges in every run
 
 Faults found in the first circuits
 ----------------------------------
