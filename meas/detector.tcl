@@ -77,15 +77,20 @@ proc ::kohmeas::curve_amplitude {curve reading_mv nosignal_mv} {
         curve_error $path [format "reading %.3f mV above no signal lies off the table (%g to %g mV)" \
             $net $lowest $highest]
     }
-    set index [lsearch -sorted -real -bisect $readings $net]
-    if {$index == [llength $readings] - 1} {
-        return [lindex $amplitudes end]
+    return [table_lookup $readings $amplitudes $net]
+}
+
+# Interpolate ys at x on a rising table xs, x inside it
+proc ::kohmeas::table_lookup {xs ys x} {
+    set index [lsearch -sorted -real -bisect $xs $x]
+    if {$index == [llength $xs] - 1} {
+        return [lindex $ys end]
     }
-    set ra [lindex $readings $index]
-    set rb [lindex $readings [expr {$index + 1}]]
-    set aa [lindex $amplitudes $index]
-    set ab [lindex $amplitudes [expr {$index + 1}]]
-    return [expr {$aa + ($ab - $aa) * ($net - $ra) / ($rb - $ra)}]
+    set xa [lindex $xs $index]
+    set xb [lindex $xs [expr {$index + 1}]]
+    set ya [lindex $ys $index]
+    set yb [lindex $ys [expr {$index + 1}]]
+    return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
 }
 
 # Available voltage (V peak) of a 50 ohm source, half its EMF

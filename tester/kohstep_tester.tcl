@@ -81,15 +81,7 @@ proc ::kohtester::curve_reading {curve amplitude_mv} {
     if {$amplitude_mv < [lindex $amplitudes 0] || $amplitude_mv > [lindex $amplitudes end]} {
         tester_error [format "amplitude %.3f mV peak lies off the curve [dict get $curve path]" $amplitude_mv]
     }
-    set index [lsearch -sorted -real -bisect $amplitudes $amplitude_mv]
-    if {$index == [llength $amplitudes] - 1} {
-        return [lindex $readings end]
-    }
-    set aa [lindex $amplitudes $index]
-    set ab [lindex $amplitudes [expr {$index + 1}]]
-    set ra [lindex $readings $index]
-    set rb [lindex $readings [expr {$index + 1}]]
-    return [expr {$ra + ($rb - $ra) * ($amplitude_mv - $aa) / ($ab - $aa)}]
+    return [kohmeas::table_lookup $amplitudes $readings $amplitude_mv]
 }
 
 # Each step's gain window at 500 MHz (dB, empty for no bound)
