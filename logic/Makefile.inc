@@ -13,7 +13,7 @@ LOGIC_VVP     := $(LOGIC_BUILD)/lna_ctrl.vvp
 LOGIC_WALK    := $(LOGIC_BUILD)/ctrl_walk
 LOGIC_BENCH   := $(LOGIC_TOP)/tests/rtl/lna_switches.sv $(LOGIC_TOP)/tests/rtl/ctrl_tb.sv
 
-.PHONY: synth cosim ctrl-walk rtl-check gate-check flow-check
+.PHONY: synth cosim ctrl-walk rtl-bench rtl-check gate-check flow-check
 
 synth: $(LOGIC_NETLIST)
 
@@ -58,16 +58,20 @@ ctrl-walk: $(LOGIC_VVP)
 	@grep -q "^ctrl_walk_errors = 0$$" $(LOGIC_WALK)/ctrl_walk.log
 
 # Run the testbench on the RTL
-# A run that stops before its summary prints no count, so it is counted as one
-# failure here.
-rtl-check:
+# rtl-bench is the sign-off's bench: it exits 0 once the bench has printed its
+# count, whatever the count, so that a failed check still gives a figure. A run
+# that stops before its summary prints no count, so it is counted as one
+# failure and the target fails. rtl-check also fails on any failure.
+rtl-bench:
 	@mkdir -p $(LOGIC_BUILD)
-	@echo "rtl-check: $(LOGIC_BENCH) on $(LOGIC_RTL)"
+	@echo "rtl-bench: $(LOGIC_BENCH) on $(LOGIC_RTL)"
 	iverilog -g2012 -o $(LOGIC_BUILD)/ctrl_tb.vvp $(LOGIC_RTL) $(LOGIC_BENCH)
 	cd $(LOGIC_BUILD) && vvp -n ctrl_tb.vvp > ctrl_tb.log 2>&1; \
 	  grep -v "^failures = " ctrl_tb.log; \
-	  grep "^failures = " ctrl_tb.log || echo "failures = 1"; \
-	  grep -q "^failures = 0$$" ctrl_tb.log
+	  grep "^failures = " ctrl_tb.log || { echo "failures = 1"; exit 1; }
+
+rtl-check: rtl-bench
+	@grep -q "^failures = 0$$" $(LOGIC_BUILD)/ctrl_tb.log
 
 # Run the same testbench on the synthesised netlist
 gate-check: $(LOGIC_NETLIST)

@@ -40,7 +40,7 @@ Note that the high-gain load on the second rising edge reads the first stage of 
 
 ## Testbench
 
-`make rtl-check` runs tests/rtl/ctrl_tb.sv on the RTL in Icarus Verilog, and `make gate-check` runs the same bench on the netlist of `make synth` with the kit's functional cell models and unit delays. The bench drives the controller, feeds its lines into a model of the core's switch network (tests/rtl/lna_switches.sv) and prints one line for each group of tests as it runs. Its last line is `failures = N`, and a run that stops before that line is counted as one failure.
+`make rtl-check` runs tests/rtl/ctrl_tb.sv on the RTL in Icarus Verilog, and `make gate-check` runs the same bench on the netlist of `make synth` with the kit's functional cell models and unit delays. The bench drives the controller, feeds its lines into a model of the core's switch network (tests/rtl/lna_switches.sv) and prints one line for each group of tests as it runs. Its last line is `failures = N`, and a run that stops before that line is counted as one failure. The sign-off's `rtl` bench runs `make rtl-bench`, which exits 0 once the count is printed, so that a failing bench still gives its figure. `make rtl-check` also fails when the count is not 0.
 
 The switch network model decodes the lines into the path from the antenna to OUT. Two input devices, two feedback resistors, a device with another step's feedback resistor, or bypass together with an amplifying step are reported at once, because they short two paths. At 4 ns after every clock edge it also checks that `byp_b` is the complement of `byp`, that `brk` is high exactly when no path is made, that reset holds the break with every enable low, and that `step_now` and every enable suit the step that is made.
 
@@ -90,4 +90,4 @@ The results below come from two runs of the `flow` bench (`make -s flow-check`) 
 
 ## Planted fault
 
-tests/faults/code_one_clock.patch drops the comparison of the two samples, so a code is taken on the first clock that it differs from the step in place. Applied to a copy of the tree, it makes `make rtl-check` print `failures = 89`. Every skewed change first makes the code in between (00 or 11 on the way between 01 and 10), and 9 of the 20 blips make a step.
+tests/faults/code_one_clock.patch drops the comparison of the two samples, so a code is taken on the first clock that it differs from the step in place. Applied to a copy of the tree, it makes `make rtl-bench` print `failures = 89`. Every skewed change first makes the code in between (00 or 11 on the way between 01 and 10), and 9 of the 20 blips make a step.
