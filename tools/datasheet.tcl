@@ -134,7 +134,7 @@ foreach row $rows {
             if {[margin $row $value] < [margin $row $worst]} { set worst $value }
         }
         set least [expr {min($least, [margin $row $worst])}]
-        if {[llength $found] > 1} {
+        if {[number [lindex $sorted 0]] ne [number [lindex $sorted end]]} {
             puts $out "     - [number [lindex $sorted 0]] to [number [lindex $sorted end]]"
         } else {
             puts $out "     - [number $worst]"

@@ -1,6 +1,6 @@
 # kohstep
 
-kohstep is a single-ended wideband LNA hard macro on SKY130 for broadcast receivers. It covers 170 to 850 MHz from one antenna pin and gives four gain steps: high gain, 9 dB and 18 dB below it, and a passive bypass. A resistive-feedback cascode stage with three parallel input devices sets the steps through a switched feedback bank and capacitive input dividers. A source follower drives the mixer input (200 ohm in parallel with 0.5 pF), and a peak detector with a matched replica lets a production tester read every step with one tone and a DC voltmeter.
+kohstep is a single-ended wideband LNA hard macro on SKY130 for broadcast receivers. It covers 170 to 850 MHz from one antenna pin and gives four gain steps: high gain, 9 dB and 18 dB below it, and a passive bypass. A resistive-feedback cascode stage with three parallel input devices sets the steps through a switched feedback bank and capacitive input dividers. A source follower drives the mixer input (200 ohm in parallel with 0.5 pF), and a peak detector with a matched replica lets a production tester read every step with one tone and a DC voltmeter. A SystemVerilog controller on sky130_fd_sc_hd changes steps break-before-make and walks the steps in test mode, and one Verilog-A model carries gain, NF, IIP3 and input impedance of every step for system simulation. The user guide is doc/datasheet.rst.
 
 ```
 RFIN --+--Cg1-- M1 --+
@@ -15,13 +15,13 @@ RFIN --+--Cg1-- M1 --+
 
 The antenna node sits at 0 V DC, so the bank switches get the full supply as gate drive. The feedback bank is DC-blocked by Cfb, M1 has its own coupling capacitor Cg1, and every input gate hangs through a large resistor on vb, a divider on core_out that closes the self-bias loop, while a switch at the gate grounds it outside its step. M1, M2 and M3 are the same 600/0.15 um device, so every step runs at one current density, and the 9 and 18 dB dividers are connected to the antenna node by their own switch only in their step. A step change keeps the load current on. Through the break a holding device (Mhold) carries it, and for about 350 ns after the make (up to 840 ns at ss_cold) a settling window shorts the new device's gate resistor, so the new device takes over while core_out stays at its level.
 
-The core (lna_core, with its switches, bank and dividers) is drawn by `layout/lna_core.tcl` from the PDK's device generators, with the feedback bank and both dividers in common centroid. The other blocks are schematics.
+The core (lna_core, with its switches, bank and dividers) is drawn by `layout/lna_core.tcl` from the PDK's device generators, with the feedback bank and both dividers in common centroid. The bias, buffer and detector are schematics. The controller is routed by the stock OpenROAD flow but not yet placed in a macro layout.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2c53358 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner.
+The figures below come from `.ci/run` on a clean clone of commit 6cbd477 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. The analog figures equal those of the run on commit 2c53358, the last change to a circuit. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner.
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -39,9 +39,15 @@ The figures below come from `.ci/run` on a clean clone of commit 2c53358 (`signo
 | Steps working in the walk | walk | 4 | 4 | 4 | 4 | 4 |
 | Detector-derived gain error | walk | at most 1.5 dB | 0.21 dB | 0.84 dB | 0.76 dB | 1.16 dB |
 | Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.11 to 0.45 dB | | | |
+| Model against transistors, high-gain gain over the band | model | at most 0.5 dB | 0.054 dB | 0.065 dB | 0.051 dB | 0.093 dB |
 | Controller bench failures | rtl | 0 | 0 | | | |
+| Routing, antenna and unrouted-net violations | flow | 0 | 0 | | | |
+| Worst slack, slow corner (ss, 100 C, 1.60 V), 5% derate | flow | at least 0 | 0.239 ns | | | |
+| Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | flow | at least 0 | 0.161 ns | | | |
 
 The 18 dB step's IIP3, a stretch row, is +9.9 to +11.0 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 3.0 to 3.4 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
+
+The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
 
 The margins aimed for at the worst corner are met for gain (1.5 dB) and power (4.1 mW). They are missed for NF (0.07 dB at ss_hot against 0.5 dB), S11 (0.66 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.17 dB inside its window at ss_hot against 0.3 dB) and the detector (0.34 dB at ff_cold against 0.5 dB).
 
@@ -49,7 +55,18 @@ The walk also prints the time from each make until core_out is within 10 mV of i
 
 ### Drawn core
 
-`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.65 to 14.70 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 390 by 623 um. The planted circuit fault `tests/faults/dead_m18.patch` draws every unit of the 18 dB device with its gate on ground and is caught by the s11 row of signoff/kohstep.toml. signoff/kohstep.toml itself ends SIGNOFF OPEN, because the parts in signoff/pending are not built yet or not met.
+`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.65 to 14.70 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 390 by 623 um.
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/dead_m18.patch | every unit of the 18 dB input device drawn and wired with its gate on ground | s11 row |
+| tests/faults/rf_hg_unit.patch | one unit of the high-gain feedback resistor wired to the 9 dB step's switch node, which moves the high-gain gain and input impedance that the model carries | step9 row (10.5 dB at tt) |
+| tests/faults/divider_unit_dummy.patch | one series unit of the 18 dB divider drawn as a dummy | LVS, in signoff/kohstep_core.toml |
+| tests/faults/code_one_clock.patch | a new step code taken on the first clock instead of two | logic_bench row (89 failures) |
+
+The first two patch the schematic and the drawing together, so the extracted core still matches. In the run on commit 6cbd477 the rtl bench's make target exited non-zero when it counted failures, so signoff took the logic fault's run as void rather than caught, and signoff/kohstep.toml ended SIGNOFF FAIL on that item alone. The bench now exits 0 once it has printed its count.
 
 ### Saturation margins
 
@@ -68,7 +85,7 @@ The walk also prints the time from each make until core_out is within 10 mV of i
 
 ### CPU time
 
-That `.ci/run` took 21.3 minutes of wall time and 138 CPU minutes on 8 cores.
+The `.ci/run` on commit 6cbd477 took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run) on 8 cores.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
@@ -77,13 +94,16 @@ That `.ci/run` took 21.3 minutes of wall time and 138 CPU minutes on 8 cores.
 | iip3 | 4 | about 4 minutes, 7.2 us simulated |
 | startup | 8 (two ramps at four corners) | up to 10 s |
 | walk | 24 (four corners, 20 samples at tt) | about 4 to 5 minutes, 4.9 us simulated |
+| model | 4 | about 45 s, most of it the core's two-tone runs |
 | rtl | 1 | a few seconds |
+| flow | 1 | about 90 s (72 s of wall time on 2 cores) |
+| faults | 3 in signoff/kohstep.toml, 1 in signoff/kohstep_core.toml | 139 s and 33 s of wall time |
 
 The core's extraction for simulation joins each device's fingers (layout/fingers.tcl). With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification, the drawn core's DRC, LVS and extraction, and the planted faults. Only a run whose last line says SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang), Magic, netgen, KLayout, make, patch, tclsh with tcllib and the SKY130 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification, the drawn core's DRC, LVS and extraction, and the planted faults. Only a run whose last line says SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang), OpenVAF, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout, make, patch, tclsh with tcllib and the SKY130 PDK under $PDK_ROOT. `make curves` also needs gnuplot (the Debian package gnuplot-nox), which CI does not use.
 
 Run every bench at the typical corner and print the results table:
 
@@ -93,7 +113,7 @@ Run the tests of the measurement scripts:
 
     make test
 
-`.ci/run` builds the controller and the core layout from source (`make synth cosim layout`), runs `make test`, runs `signoff run` whole on every configuration in signoff/ (signoff/kohstep.toml and signoff/kohstep_core.toml) and prints signoff/pending, the list of every row and part that is not met or not built yet.
+`.ci/run` builds the controller, the core layout and the model from source (`make synth cosim layout model`), runs `make test`, runs `signoff run` whole on every configuration in signoff/ (signoff/kohstep.toml and signoff/kohstep_core.toml) and prints signoff/pending, the list of every row and part that is not met or not built yet.
 
 Other targets, outside CI:
 
@@ -104,6 +124,13 @@ Other targets, outside CI:
 | `make margins` | least Vds minus Vdsat of the signal path per step and corner, into doc/margins.txt |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives, into doc/crossings.txt |
 | `make detector-curve` | the typical detector transfer curve in data/ |
+| `make model-records` | the model's sweeps of gain, S11, NF and IIP3 in every step at tt, into doc/model_records.md |
+| `make curves` | the datasheet's curves at tt with the core extracted, into doc/*.png |
+| `make datasheet-table` | the datasheet's results table from a sign-off run's values.csv (set DATASHEET_RUN to name the run) |
+| `make tester-plan` | the tester's pulse sequence, expected readings, limits and current windows |
+| `make rtl-check`, `make gate-check` | the controller testbench on the RTL and on the synthesised netlist |
+| `make flow-check` | the stock OpenROAD flow on the controller into build/flow/, as the flow bench runs it |
+| `make ctrl-walk` | the co-simulated controller walk at tt outside signoff |
 
 ## Test mode
 
@@ -118,7 +145,7 @@ The production tester drives `test_en` high and releases `rst_n` with `clk` low.
 | 5 | bypass |
 | 6 | high gain |
 
-Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every later pulse before the no-signal reading. The walk bench uses exactly this sequence.
+Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every later pulse before the no-signal reading. The walk bench uses exactly this sequence up to pulse 5 and then leaves test mode in bypass. The tester procedure (tester/kohstep_tester.tcl, described in doc/tester.md) gives each step's tone, expected reading, limits and supply-current window, and every walk run judges its own readings with it (`tester_steps_passed` is 4 at every corner).
 
 ## Repository
 
@@ -126,10 +153,12 @@ Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every lat
 |---|---|
 | spice/ | one subcircuit a block, the top level kohstep and the controller's co-simulation wrapper |
 | benches/ | sign-off decks and their post-processing scripts, block testbenches in benches/blocks/ |
-| rtl/, logic/ | controller SystemVerilog, synthesis and co-simulation build |
+| rtl/, logic/ | controller SystemVerilog, synthesis, co-simulation build and the OpenROAD flow script with its configuration in logic/flow/ |
+| model/ | Verilog-A model, its fit and comparison (the model bench), deck templates and the records |
+| tester/ | Tcl production tester procedure |
 | meas/ | Tcl measurement package (raw files, tones, IIP3, worst case, detector conversion) |
 | tests/ | tests of the measurement package and their cases, the controller testbench, planted faults |
 | data/ | typical detector transfer curve, generated by `make detector-curve` |
-| tools/ | the results script behind `make typical`, the curve generator, the margin and crossing runs |
+| tools/ | the results script behind `make typical`, the detector curve generator, the datasheet's curves and table, the margin and crossing runs |
 | layout/ | the core's Magic script, its extraction for simulation and the picture |
-| doc/ | design review, design notes, recorded attempts, the margin and crossing tables, the layout picture |
+| doc/ | datasheet and its curves, design review, design notes, recorded attempts, controller and tester guides, model records, the margin and crossing tables, the layout picture |

@@ -92,3 +92,12 @@ Every step's detector-derived gain read about 1 dB low at ss_hot, the 9 dB step 
 
 ## Curve taken from a stand-in bias
 The typical curve and the detector's block bench biased the detector from a fixed 50 uA, but lna_bias gives it about 60 uA at tt, which moved every walk reading by 0.2 to 0.5 dB (walk at ff_cold and ss_cold, schematic, read through a private curve taken at 60 uA against the committed one). Both decks now bias the detector from lna_bias itself, and the curve was regenerated.
+
+## Logic fault voided instead of caught
+The one-clock code fault made the controller testbench print 89 failures, but `make rtl-check` then exited non-zero, so signoff took the run as giving no value and did not count the fault as caught (a whole .ci/run on a clean clone of 6cbd477). The rtl bench now runs `make rtl-bench`, which exits 0 once the count is printed and fails only when the bench stops before its summary. `make rtl-check` keeps failing on any failure.
+
+## Unknown test on a concatenation
+In Icarus Verilog 13, `$isunknown` on any concatenation, even `{b}`, returned 1 for known values, so the reset test reported every output as unknown. The testbench applies it to named vectors only.
+
+## Model unstable in transient
+The first model wrote each admittance as a conductance and capacitance with square-law frequency terms, fitted from 170 to 850 MHz. It matched in AC, but the terms put an unstable pole pair into a transient run (the model's own two-tone test in tests/meas/model.test). Each frequency-dependent admittance is now a passive branch of resistors and capacitors, which is stable in every analysis.
