@@ -97,7 +97,7 @@ The typical curve and the detector's block bench biased the detector from a fixe
 The one-clock code fault made the controller testbench print 89 failures, but `make rtl-check` then exited non-zero, so signoff took the run as giving no value and did not count the fault as caught (a whole .ci/run on a clean clone of 6cbd477). The rtl bench now runs `make rtl-bench`, which exits 0 once the count is printed and fails only when the bench stops before its summary. `make rtl-check` keeps failing on any failure.
 
 ## Unknown test on a concatenation
-In Icarus Verilog 13, `$isunknown` on any concatenation, even `{b}`, returned 1 for known values, so the reset test reported every output as unknown. The testbench applies it to named vectors only.
+In Icarus Verilog 13, `$isunknown` on any concatenation, even `{b}`, returned 1 for known values, so a reset test written on a concatenation of the outputs would flag them all. The testbench applies it to named vectors only.
 
 ## Model unstable in transient
-The first model wrote each admittance as a conductance and capacitance with square-law frequency terms, fitted from 170 to 850 MHz. It matched in AC, but the terms put an unstable pole pair into a transient run (the model's own two-tone test in tests/meas/model.test). Each frequency-dependent admittance is now a passive branch of resistors and capacitors, which is stable in every analysis.
+The first model wrote each admittance as a conductance and capacitance with square-law frequency terms, fitted from 170 to 850 MHz. It matched in AC, but the terms put an unstable pole pair into a transient run of the model. Each frequency-dependent admittance is now a passive branch of resistors and capacitors, which is stable in every analysis.
