@@ -8,26 +8,37 @@ proc ::kohmeas::curve_error {path message} {
     return -code error -errorcode {KOHMEAS CURVE} "$path: $message"
 }
 
+# Give the numbered lines of a text table, blank and comment lines left out
+proc ::kohmeas::table_lines {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot be opened ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
 # Read the curve table
 #
 # Each row holds the output amplitude (mV peak) and the reading above the
 # no-signal reading (mV). Rows may come in either order but both columns
 # must rise together.
 proc ::kohmeas::read_curve {path} {
-    if {[catch {open $path r} channel]} {
-        curve_error $path "cannot be opened ($channel)"
+    if {[catch {table_lines $path} lines]} {
+        curve_error $path $lines
     }
-    set text [read $channel]
-    close $channel
 
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2} {
             curve_error $path "line $number: expected two columns, found [llength $fields]"

@@ -142,21 +142,13 @@ proc ::kohtester::plan {curve} {
 proc ::kohtester::read_readings {path} {
     variable steps
     variable levels
-    if {[catch {open $path r} channel]} {
-        tester_error "$path cannot be opened ($channel)"
+    if {[catch {kohmeas::table_lines $path} lines]} {
+        tester_error "$path $lines"
     }
-    set text [read $channel]
-    close $channel
 
     set readings {}
     set ended 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} $lines {
         set where "$path line $number"
         if {$ended} {
             tester_error "$where: '$line' follows the end line"

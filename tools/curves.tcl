@@ -57,6 +57,7 @@ set xrange [50e6:3e9]
 set xtics ("50M" 5e7, "100M" 1e8, "200M" 2e8, "500M" 5e8, "1G" 1e9, "2G" 2e9, "3G" 3e9)
 set xlabel "Frequency (Hz)"
 set style rect fc rgb "#eeeeee" fs solid noborder
+steps = "'high gain' '9 dB step' '18 dB step' bypass"
 set object 1 rect from 170e6, graph 0 to 850e6, graph 1 behind
 }
 set script [file join $plots curves.gp]
@@ -67,18 +68,14 @@ puts $channel {
 set output 'gain.png'
 set ylabel "Gain (dB)"
 set title "Gain into 200 ohm || 0.5 pF, tt, core extracted"
-plot 'curve_step_0.txt' every ::1 using 1:2 with lines lw 2 title "high gain", \
-     'curve_step_1.txt' every ::1 using 1:2 with lines lw 2 title "9 dB step", \
-     'curve_step_2.txt' every ::1 using 1:2 with lines lw 2 title "18 dB step", \
-     'curve_step_3.txt' every ::1 using 1:2 with lines lw 2 title "bypass"
+plot for [step=0:3] sprintf('curve_step_%d.txt', step) every ::1 using 1:2 \
+     with lines lw 2 title word(steps, step + 1)
 
 set output 's11.png'
 set ylabel "S11 (dB)"
 set title "Input match, tt, core extracted"
-plot 'curve_step_0.txt' every ::1 using 1:3 with lines lw 2 title "high gain", \
-     'curve_step_1.txt' every ::1 using 1:3 with lines lw 2 title "9 dB step", \
-     'curve_step_2.txt' every ::1 using 1:3 with lines lw 2 title "18 dB step", \
-     'curve_step_3.txt' every ::1 using 1:3 with lines lw 2 title "bypass", \
+plot for [step=0:3] sprintf('curve_step_%d.txt', step) every ::1 using 1:3 \
+     with lines lw 2 title word(steps, step + 1), \
      -7 with lines dt 2 lc rgb "black" title "limit"
 
 set output 'nf.png'
