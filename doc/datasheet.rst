@@ -74,14 +74,14 @@ Gain steps
      - none
      - -3.5 dB
 
-Gain is the voltage across the mixer-input load relative to the available source voltage. The gains in this table are read from the curve run described under Curves.
+Gain is the voltage across the mixer-input load relative to the available source voltage. The gains in this table are read at 502 MHz, the grid point nearest 500 MHz, from the curves of ``make curves`` at tt on commit 363ad64, with the core extracted and the other blocks on their schematics.
 
 Operating modes
 ---------------
 
 In normal mode ``clk`` runs freely and the macro takes the step given on ``step[1:0]``. A new code is accepted only when its synchronised value is the same on two successive clocks, so a skew between the two bits never makes a step that was not asked for. Every change is break-before-make: the controller drops every line of the old step for one clock, while a holding device keeps the core's load current on, then makes the new step. After each make a settling window of about 350 ns at tt (up to 840 ns at ss_cold) lets the new input device's gate reach its bias, so allow 1 us after a step change before relying on the gain.
 
-Bypass turns every bias off. The macro then draws only leakage (8 uA in the walk at tt), and the signal reaches ``out`` through a passive attenuator. Leaving bypass is a second start-up of the bias, which the start-up bench covers.
+Bypass turns every bias off. The macro then draws only leakage (7.6 uA in the walk at tt after test mode is left, core extracted, ``signoff sim`` on commit d571e51), and the signal reaches ``out`` through a passive attenuator. Leaving bypass is a second start-up of the bias, which the start-up bench covers.
 
 Reset (``rst_n`` low) holds the break with the bias off.
 
@@ -361,5 +361,5 @@ Integration
 
 - Bond ``rfin`` through the package as the benches do (ESD 150 fF and pad 100 fF on die, then 0.3 pF, 2 nH and 0.25 pF). The match was designed with that network in place.
 - Load ``out`` with the mixer input only. The benches add 50 fF of wiring, and every added femtofarad costs gain at 850 MHz.
-- The macro draws 14.4 mA at tt in high gain (25.9 mW). Decouple the supply off chip, because an on-chip 40 pF decoupling capacitor resonated with the bond wires near 890 MHz and lowered the stability factor.
+- The macro draws 14.4 mA at tt in high gain (25.9 mW, the start-up bench in the .ci/run on a4c9d5e, core extracted). Decouple the supply off chip, because an on-chip 40 pF decoupling capacitor resonated with the bond wires near 890 MHz and lowered the stability factor.
 - The Verilog-A model (model/) carries gain versus frequency, noise figure, IIP3 and input impedance of every step for system simulation.

@@ -66,7 +66,9 @@ Findings against the plan
      - The 9 dB step's reading lay in the detector's square-law region
      - eats the detector margin
      - gain stage of about 4.5 ahead of the detector
-     - ``walk`` at tt; corners pending
+     - ``walk`` at the four corners with the core extracted, and 20
+       mismatch samples at tt (.ci/run on a4c9d5e, detector error at most
+       1.16 dB)
    * - R9
      - A dead 18 dB device passed the test-mode check
      - production test unsound
@@ -110,7 +112,8 @@ Cases from the second review of the plan
      - breaks every step at ss_cold
      - bank DC-blocked by Cfb, antenna node and switches at 0 V, M1 on its own
        coupling capacitor, every gate switched to vb or to ground
-     - ``ac`` at tt; the corners are pending
+     - ``ac`` and ``walk`` at the four corners with the core extracted
+       (.ci/run on a4c9d5e, every step met)
    * - 2
      - Start-up tested only with the bias enabled after the ramp
      - the bias can stay off

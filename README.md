@@ -47,7 +47,7 @@ The figures below come from `.ci/run` on a clean clone of commit a4c9d5e (`signo
 
 The 18 dB step's IIP3, a stretch row, is +9.9 to +11.0 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 3.0 to 3.4 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
 
-The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
+The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md, made on the tree committed as b90497d, core extracted). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
 
 The margins aimed for at the worst corner are met for gain (1.5 dB) and power (4.1 mW). They are missed for NF (0.07 dB at ss_hot against 0.5 dB), S11 (0.66 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.17 dB inside its window at ss_hot against 0.3 dB) and the detector (0.34 dB at ff_cold against 0.5 dB).
 

@@ -101,3 +101,9 @@ In Icarus Verilog 13, `$isunknown` on any concatenation, even `{b}`, returned 1 
 
 ## Model unstable in transient
 The first model wrote each admittance as a conductance and capacitance with square-law frequency terms, fitted from 170 to 850 MHz. It matched in AC, but the terms put an unstable pole pair into a transient run of the model. Each frequency-dependent admittance is now a passive branch of resistors and capacitors, which is stable in every analysis.
+
+## Step code taken from before the release
+The controller's three-clock wait before it compares step samples counted from reset, not from the release of run, so with rst_n released right at a clock edge a sample taken before the release could be compared as a real one. The wait now starts once run is high, and the first step after a normal-mode reset is made two clocks later (controller testbench, normal-mode group, on the RTL and the gate netlist). Test-mode timing is unchanged, and the walk at tt still makes every step (signoff sim walk on commit d571e51, core extracted).
+
+## Noise plot lost after several analyses
+The first curve deck ran the four ac sweeps and then .noise, and `setplot noise1` found no such plot, so the NF curve was empty and the deck failed (signoff sim tools/kohstep_curves.toml curves at tt). The deck now runs .noise first, as the noise bench does.

@@ -78,7 +78,7 @@ A missing report or a number that cannot be read stops the script with a non-zer
 | Placement density | 0.6 |
 | Hold repair margin | 0.1 ns |
 
-The results below come from two runs of the `flow` bench (`make -s flow-check`) under `signoff sim CONFIG flow --corner tt` on this revision, with OpenROAD 26Q2 and Yosys 0.69. The SPEF is OpenRCX's single typical extraction at both corners.
+The results below come from two runs of the `flow` bench (`make -s flow-check`) under `signoff sim CONFIG flow --corner tt` on the RTL of commit d571e51, the routed netlist, with OpenROAD 26Q2 and Yosys 0.69. The flow bench in the .ci/run on a clean clone of a4c9d5e gave the same violations and slacks. The SPEF is OpenRCX's single typical extraction at both corners.
 
 | Figure | Result |
 |---|---|

@@ -37,7 +37,7 @@ The walk bench applies exactly this sequence with a 30 ns `clk` high time, 200 n
 
 ## Limits
 
-The net reading is the tone reading minus the no-signal reading of the same step. Its limits come from each step's gain window at 500 MHz, widened by the 1.5 dB that the specification allows between the detector-derived and the simulated gain, and read through the typical transfer curve (data/detector_curve.tsv). The windows are the specification's: high gain at least 12 dB, the 9 and 18 dB steps within 1.0 dB of their nominal below high gain, and bypass from -6 to 0 dB. The nominal high gain is 15.9 dB, the simulated gain at 500 MHz in the walk at tt with the core extracted. The specification sets no upper bound on high gain, so its upper limit is the top of the curve, the largest reading that the curve can convert. The expected reading is that of the nominal gain (-3 dB in bypass).
+The net reading is the tone reading minus the no-signal reading of the same step. Its limits come from each step's gain window at 500 MHz, widened by the 1.5 dB that the specification allows between the detector-derived and the simulated gain, and read through the typical transfer curve (data/detector_curve.tsv). The windows are the specification's: high gain at least 12 dB, the 9 and 18 dB steps within 1.0 dB of their nominal below high gain, and bypass from -6 to 0 dB. The nominal high gain is 15.9 dB, the simulated gain at 500 MHz in the walk at tt with the core extracted (`signoff sim` on the tree after commit b5dbc13). The specification sets no upper bound on high gain, so its upper limit is the top of the curve, the largest reading that the curve can convert. The expected reading is that of the nominal gain (-3 dB in bypass).
 
 `make tester-plan` printed this table on the committed curve:
 
@@ -50,7 +50,7 @@ The net reading is the tone reading minus the no-signal reading of the same step
 
 A step passes when its net reading and its supply current are both inside their limits.
 
-The limits of the 9 and 18 dB steps are fixed around the nominal high gain, so they do not follow a part's own high gain. In the walk at ff_cold (core extracted) the high gain is 14.4 dB, and the 9 dB step's derived gain of 6.2 dB lies 1.8 dB inside its lower limit. The walk passes every step at the four corners of the specification with these limits (`tester_steps_passed = 4`).
+The limits of the 9 and 18 dB steps are fixed around the nominal high gain, so they do not follow a part's own high gain. In the walk at ff_cold (core extracted, `signoff sim` on the same tree) the high gain is 14.4 dB, and the 9 dB step's derived gain of 6.2 dB lies 1.8 dB inside its lower limit. In those runs the walk passes every step at the four corners of the specification with these limits (`tester_steps_passed = 4`).
 
 ### Supply current
 
