@@ -21,7 +21,7 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a4c9d5e (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. The analog figures equal those of the run on commit 2c53358, the last change to a circuit. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner.
+The figures below come from `.ci/run` on a clean clone of commit 8de5ca0 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. The analog figures equal those of the run on commit 2c53358, the last change to a circuit. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner.
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The walk also prints the time from each make until core_out is within 10 mV of i
 | tests/faults/divider_unit_dummy.patch | one series unit of the 18 dB divider drawn as a dummy | LVS, in signoff/kohstep_core.toml |
 | tests/faults/code_one_clock.patch | a new step code taken on the first clock instead of two | logic_bench row (89 failures) |
 
-The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on a4c9d5e every fault is caught, and both configurations end SIGNOFF PASS (exit 0). signoff/pending still prints the S11 margin aimed for (review-L8) and the two crossing findings, which are the project's own items and gate no row.
+The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on 8de5ca0 every fault is caught, and both configurations end SIGNOFF PASS (exit 0). signoff/pending still prints the S11 margin aimed for (review-L8) and the two crossing findings, which are the project's own items and gate no row.
 
 `signoff run --release` on both configurations, on a clean clone of a4c9d5e, reported SIGNOFF PASS for kohstep and for kohstep_core, with the release bars on and no check left unrun.
 
@@ -87,7 +87,7 @@ The first two patch the schematic and the drawing together, so the extracted cor
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. No run was made on 2 cores, where 160 CPU minutes would take about 80 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes. No run was made on 2 cores, where 160 CPU minutes would take about 80 minutes of wall time.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
