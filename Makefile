@@ -14,8 +14,9 @@ test:
 	tclsh tests/meas/run.tcl
 
 # Run every bench at the typical corner and print the results
-typical: cosim layout
-	tclsh tools/typical.tcl
+TYPICAL_JOBS ?= $(shell nproc)
+typical: cosim layout model
+	tclsh tools/typical.tcl --jobs $(TYPICAL_JOBS)
 
 # Run the whole sign-off
 signoff:

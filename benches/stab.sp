@@ -39,6 +39,9 @@ Vp2 load 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 let kall = vector(4)
 let dall = vector(4)
+let fall = vector(4)
+let kcoarse = vector(4)
+let fcoarse = vector(4)
 
 * run the four steps
 foreach st 0 1 2 3
@@ -55,33 +58,64 @@ foreach st 0 1 2 3
     alterparam byp=1
   end
   reset
-  sp dec 20 10e6 10e9
 
-  * compute Rollet K and the determinant
+  * sweep the whole range
+  sp dec 100 10e6 10e9
   let det = s_1_1 * s_2_2 - s_1_2 * s_2_1
-  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2 * mag(s_1_2 * s_2_1))
-  let dmag = mag(det)
-
-  * find the least K
+  let k = real((1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2 * mag(s_1_2 * s_2_1)))
+  let dall[$st] = vecmax(mag(det))
+  let kcoarse[$st] = vecmin(k)
+  let kleast = kcoarse[$st]
   let index = 0
-  let worst = 0
-  while index < length(k)
-    if k[index] < k[worst]
-      let worst = index
-    end
+  while k[index] > kleast
     let index = index + 1
   end
-  let fworst = real(frequency[worst])
-  let kworst = k[worst]
-  let dmax = vecmax(dmag)
-  echo "stab: step $st, least K $&kworst at $&fworst Hz, greatest |delta| $&dmax"
-  let kall[$st] = kworst
-  let dall[$st] = dmax
+
+  * refine one coarse step either side of the least K
+  * A dip of K can fall between coarse points, as one near 4 GHz did at
+  * 20 points a decade, so the least K is taken from the fine sweep.
+  let fcoarse[$st] = real(frequency[index])
+  let flow = fcoarse[$st] / 1.0233
+  let fhigh = fcoarse[$st] * 1.0233
+  if flow < 10e6
+    let flow = 10e6
+  end
+  if fhigh > 10e9
+    let fhigh = 10e9
+  end
+  sp lin 41 $&flow $&fhigh
+  let det = s_1_1 * s_2_2 - s_1_2 * s_2_1
+  let k = real((1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2 * mag(s_1_2 * s_2_1)))
+  let kfine = vecmin(k)
+  let index = 0
+  while k[index] > kfine
+    let index = index + 1
+  end
+  let kall[$st] = kfine
+  let fall[$st] = real(frequency[index])
+  if kcoarse[$st] < kfine
+    let kall[$st] = kcoarse[$st]
+    let fall[$st] = fcoarse[$st]
+  end
+  let kstep = kall[$st]
+  let fstep = fall[$st]
+  let kleast = kcoarse[$st]
+  let fleast = fcoarse[$st]
+  let dstep = dall[$st]
+  echo "stab: step $st, least K $&kstep at $&fstep Hz, coarse $&kleast at $&fleast Hz, greatest |delta| $&dstep"
 end
 
 * pick the worst over steps
+let khg = kall[0]
+let km9 = kall[1]
+let km18 = kall[2]
+let kbyp = kall[3]
 let kmin = vecmin(kall)
 let dmaxall = vecmax(dall)
+echo "k_hg = $&khg"
+echo "k_m9 = $&km9"
+echo "k_m18 = $&km18"
+echo "k_byp = $&kbyp"
 echo "k_min = $&kmin"
 echo "delta_max = $&dmaxall"
 .endc

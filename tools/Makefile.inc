@@ -1,13 +1,20 @@
-# kohstep margin and crossing runs, outside CI
-.PHONY: margins crossings
+# kohstep margin and sweep runs, outside CI
+.PHONY: margins sweep crossings
 
-# Print the saturation margins of the signal path at every corner
+# Print the saturation margins of the signal path at every corner and combination
+MARGINS_JOBS ?= $(shell nproc)
 margins:
-	tclsh tools/margins.tcl
+	tclsh tools/margins.tcl --jobs $(MARGINS_JOBS)
 
-# Run each block's shortest bench at the crossings of supply, temperature and process
-crossings:
-	tclsh tools/crossings.tcl
+# Run the benches over every combination of the specification's ranges
+SWEEP_JOBS ?= 8
+SWEEP_CORNERS ?=
+SWEEP_WALKS ?= 8
+sweep:
+	tclsh tools/sweep.tcl --jobs $(SWEEP_JOBS) --corners "$(SWEEP_CORNERS)" --walks $(SWEEP_WALKS)
+
+# Former name of the sweep
+crossings: sweep
 
 # Plot the datasheet's curves at tt with the core extracted
 .PHONY: curves

@@ -5,40 +5,90 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config tools/kohstep_op.toml
 set table doc/margins.txt
-set steps {0 "high gain" 1 "9 dB" 2 "18 dB"}
-
-# Signal path: label, instance under the bench, kit model, steps that use it.
-# The input device is the one whose step is made, every other entry carries
-# the signal in every amplifying step.
-set path {
-    {M1    x1.xcore.xm1      nfet_01v8 {0}}
-    {M2    x1.xcore.xm2      nfet_01v8 {1}}
-    {M3    x1.xcore.xm3      nfet_01v8 {2}}
-    {M4    x1.xcore.xm4      nfet_01v8 {0 1 2}}
-    {Mpl   x1.xcore.xmpl     pfet_01v8 {0 1 2}}
-    {Mf    x1.xbuffer.xmf    nfet_01v8 {0 1 2}}
-    {Msink x1.xbuffer.xmsink nfet_01v8 {0 1 2}}
+set jobs 2
+set only {}
+foreach {option value} $argv {
+    switch -- $option {
+        --jobs { set jobs $value }
+        --corners { set only [split $value ,] }
+        default { puts stderr "margins: unknown option $option"; exit 2 }
+    }
 }
-set columns {input M4 Mpl Mf Msink}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "margins: --jobs needs a positive count, not '$jobs'"
+    exit 2
+}
+set log_root build/signoff/[file rootname [file tail $config]].sim.op/spec/op
+set steps {0 hg 1 9 2 18}
+set step_names {hg "high gain" 9 "9 dB" 18 "18 dB"}
 
-# Read the corners of the lock
-proc lock_corners {file} {
+# Signal path: label, instance, kit model, column, steps that use it.
+# The input devices share one column, each in its own step. Add a new device here.
+set path {
+    {M1    x1.xcore.xm1      nfet_01v8 input {0}}
+    {M2    x1.xcore.xm2      nfet_01v8 input {1}}
+    {M3    x1.xcore.xm3      nfet_01v8 input {2}}
+    {M4    x1.xcore.xm4      nfet_01v8 M4    {0 1 2}}
+    {Mpl   x1.xcore.xmpl     pfet_01v8 Mpl   {0 1 2}}
+    {Mf    x1.xbuffer.xmf    nfet_01v8 Mf    {0 1 2}}
+    {Msink x1.xbuffer.xmsink nfet_01v8 Msink {0 1 2}}
+}
+set watched {input M4}
+set watched_mv 150
+
+# High-gain figures: heading, instance, kit model, parameter, scale, format
+set extras {
+    {"M1 Id mA"  x1.xcore.xm1  nfet_01v8 id 1e3 %.2f}
+    {"M1 gm mS"  x1.xcore.xm1  nfet_01v8 gm 1e3 %.1f}
+    {"Mn1 Id uA" x1.xbias.xmn1 nfet_01v8 id 1e6 %.1f}
+}
+set spread_limit 5.0
+
+set columns {}
+foreach device $path {
+    set column [lindex $device 3]
+    if {$column ni $columns} {
+        lappend columns $column
+    }
+}
+
+# Collect the corners along the include chain
+proc read_corners {file} {
+    if {![file exists $file]} {
+        error "no configuration $file"
+    }
     set channel [open $file]
-    set text [read $channel]
+    set lines [split [read $channel] "\n"]
     close $channel
     set corners {}
-    foreach block [lrange [split [regsub -all {\[\[corner\]\]} $text "\x01"] "\x01"] 1 end] {
-        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
-            lappend corners $name
+    set corner {}
+    set section ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([^\]]+)\]\]?} $line -> name]} {
+            if {[dict size $corner]} {
+                lappend corners $corner
+            }
+            set corner {}
+            set section $name
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+            continue
+        }
+        if {$section eq "" && $key eq "include"} {
+            lappend corners {*}[read_corners $value]
+        } elseif {$section eq "corner"} {
+            dict set corner $key $value
         }
     }
-    if {![llength $corners]} {
-        error "no corner in $file"
+    if {[dict size $corner]} {
+        lappend corners $corner
     }
     return $corners
 }
 
-# Parse the show listings of one run into step -> device -> parameter
+# Parse the show listings of one run into step -> device,parameter -> values
 proc parse_log {file} {
     set channel [open $file]
     set lines [split [read $channel] "\n"]
@@ -48,6 +98,7 @@ proc parse_log {file} {
     set names {}
     foreach line $lines {
         if {[regexp {^op_step = (\d+)} $line -> step]} {
+            dict set result $step {}
             set names {}
             continue
         }
@@ -60,9 +111,14 @@ proc parse_log {file} {
         } elseif {[lindex $words 0] in {vds vdsat gm id} && [llength $names]} {
             set parameter [lindex $words 0]
             foreach name $names value [lrange $words 1 end] {
-                if {$name ne "" && [string is double -strict $value]} {
-                    dict lappend result $step $name,$parameter $value
+                if {$name eq "" || ![string is double -strict $value]} {
+                    continue
                 }
+                set values {}
+                if {[dict exists $result $step $name,$parameter]} {
+                    set values [dict get $result $step $name,$parameter]
+                }
+                dict set result $step $name,$parameter [linsert $values end $value]
             }
         }
     }
@@ -73,17 +129,20 @@ proc parse_log {file} {
 proc device_value {data step instance model parameter} {
     # show cuts device names to 21 characters
     set key [string range "m.$instance.msky130_fd_pr__$model" 0 20]
-    if {![dict exists $data $step] || ![dict exists [dict get $data $step] $key,$parameter]} {
+    if {![dict exists $data $step]} {
+        error "step $step did not print"
+    }
+    if {![dict exists $data $step $key,$parameter]} {
         error "$instance is not in the operating point listing"
     }
-    set values [dict get [dict get $data $step] $key,$parameter]
+    set values [dict get $data $step $key,$parameter]
     if {[llength $values] != 1} {
         error "[llength $values] devices match $instance in the listing"
     }
     return [expr {abs([lindex $values 0])}]
 }
 
-# Merge failures that every corner and step share
+# Merge failures that every corner shares
 proc summarize {failures runs} {
     set places [dict create]
     foreach failure $failures {
@@ -96,122 +155,241 @@ proc summarize {failures runs} {
     set result {}
     dict for {message where} $places {
         if {[llength $where] == $runs} {
-            lappend result "$message, at every corner and step"
+            lappend result "$message, at every corner"
         } else {
-            lappend result "$message ([join $where {; }])"
+            lappend result "$message ([join $where {, }])"
         }
     }
     return $result
 }
 
-set corners [lock_corners signoff/kohstep.limits.toml]
-set rows {}
-set failures {}
-
+set corners [read_corners $config]
+if {[llength $only]} {
+    set corners [lmap corner $corners {
+        expr {[dict get $corner name] in $only ? $corner : [continue]}
+    }]
+}
+set names {}
 foreach corner $corners {
-    # Run the bench at one corner
-    puts "margins: $corner ..."
+    lappend names [dict get $corner name]
+}
+if {![llength $names]} {
+    puts "margins: FAILED, no corner in $config"
+    exit 1
+}
+puts "margins: [llength $names] corners from $config, $jobs at a time"
+flush stdout
+
+# Run the bench at every corner at once
+set start [clock milliseconds]
+set failures {}
+set schematic 0
+set command [list signoff sim $config op --corner [join $names ,] --samples 0 --schematic -j $jobs]
+puts "margins: [join $command]"
+set pipe [open "|$command 2>@1" r]
+while {[gets $pipe line] >= 0} {
+    puts "  $line"
     flush stdout
-    set command [list signoff sim $config op --corner $corner --samples 0 --schematic]
-    set log build/signoff/kohstep_op.sim.op/spec/op/$corner/run.log
-    file delete -force [file dirname $log]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        lappend failures "$corner: signoff sim failed: [string trim $output]"
+    if {[regexp {Schematic of [^;]*\mlna_core\M} $line]} {
+        set schematic 1
     }
+}
+if {[catch {close $pipe} message]} {
+    lappend failures "signoff sim: [lindex [split [string trim $message] \n] end]"
+}
+if {!$schematic} {
+    lappend failures "signoff sim: no line says that lna_core ran from its schematic"
+}
+puts [format "margins: signoff sim took %.0f s" [expr {([clock milliseconds] - $start) / 1e3}]]
+
+# Take each device's least margin over the steps
+set rows {}
+set currents [dict create]
+foreach corner $corners {
+    set name [dict get $corner name]
+    set log $log_root/$name/run.log
+    set margins [dict create]
+    set figures [dict create]
     if {![file exists $log]} {
-        lappend failures "$corner: no run log at $log"
-        foreach {step name} $steps {
-            lappend rows [list $corner $name none "no run" {} {} {}]
-        }
+        lappend failures "$name: no run log at $log"
+        lappend rows [list $name $margins $figures]
         continue
     }
     set data [parse_log $log]
-
-    # Take each step's least margin
-    foreach {step name} $steps {
-        set least {}
-        set setter ""
-        set margins [dict create]
+    foreach {step label} $steps {
+        if {![dict exists $data $step]} {
+            lappend failures "$name: step [dict get $step_names $label] did not print"
+            continue
+        }
         foreach device $path {
-            lassign $device label instance model used
+            lassign $device device_label instance model column used
             if {$step ni $used} {
                 continue
             }
-            set column [expr {$label in {M1 M2 M3} ? "input" : $label}]
             if {[catch {
                 set vds [device_value $data $step $instance $model vds]
                 set vdsat [device_value $data $step $instance $model vdsat]
             } message]} {
-                lappend failures "$corner, $name: $message"
+                lappend failures "$name: $message"
                 dict set margins $column missing
                 continue
             }
             set margin [expr {1e3 * ($vds - $vdsat)}]
-            dict set margins $column [format %.0f $margin]
-            if {$least eq "" || $margin < $least} {
-                set least $margin
-                set setter $label
+            if {![dict exists $margins $column] \
+                    || ([dict get $margins $column] ne "missing" \
+                    && $margin < [lindex [dict get $margins $column] 0])} {
+                dict set margins $column [list $margin $label]
             }
         }
-        set gm {}
-        set id {}
-        if {$step == 0} {
-            lassign [lsearch -inline -index 0 $path M1] -> instance model
-            if {[catch {
-                set gm [format %.1f [expr {1e3 * [device_value $data 0 $instance $model gm]}]]
-                set id [format %.2f [expr {1e3 * [device_value $data 0 $instance $model id]}]]
-            } message]} {
-                lappend failures "$corner, $name: $message"
-                set gm missing
-                set id missing
-            }
+    }
+    foreach extra $extras {
+        lassign $extra heading instance model parameter scale format
+        if {[catch {device_value $data 0 $instance $model $parameter} value]} {
+            lappend failures "$name: $value"
+            continue
         }
-        set least [expr {$least eq "" ? "none" : [format %.0f $least]}]
-        lappend rows [list $corner $name $least $setter $margins $gm $id]
-        puts [format "margins: %-8s %-9s least %s mV (%s)" $corner $name $least $setter]
+        dict set figures $heading [format $format [expr {$scale * $value}]]
+        if {$heading eq [lindex $extras 0 0]} {
+            dict set currents $name [expr {$scale * $value}]
+        }
+    }
+    lappend rows [list $name $margins $figures]
+}
+puts "margins: read [llength $rows] corners"
+
+# Pair the corners that differ only in supply
+set pairs {}
+set seen {}
+foreach corner $corners {
+    if {![dict exists $corner vdd] || ![dict exists $corner res]} {
+        continue
+    }
+    set key [list [dict get $corner process] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]
+    if {$key in $seen} {
+        continue
+    }
+    set low {}
+    set high {}
+    foreach other $corners {
+        if {![dict exists $other vdd] || ![dict exists $other res]} {
+            continue
+        }
+        set other_key [list [dict get $other process] [dict get $other temp] [dict get $other res] [dict get $other cap]]
+        if {$other_key ne $key} {
+            continue
+        }
+        if {[dict get $other vdd] == 1.62 && $low eq ""} {
+            set low [dict get $other name]
+        } elseif {[dict get $other vdd] == 1.98 && $high eq ""} {
+            set high [dict get $other name]
+        }
+    }
+    if {$low ne "" && $high ne ""} {
+        lappend seen $key
+        lappend pairs [list $key $low $high]
     }
 }
 
-# Format the table
+# Sort the pairs by process, temperature and passives
+set order {tt ss ff sf fs}
+set pairs [lsort -command [list apply {{order a b} {
+    lassign [lindex $a 0] process_a temp_a res_a
+    lassign [lindex $b 0] process_b temp_b res_b
+    set compare [expr {[lsearch $order $process_a] - [lsearch $order $process_b]}]
+    if {$compare == 0} {
+        set compare [expr {$temp_a < $temp_b ? -1 : $temp_a > $temp_b}]
+    }
+    if {$compare == 0} {
+        set compare [string compare $res_b $res_a]
+    }
+    return $compare
+}} $order] $pairs]
+
+# Name the tree that the run saw
+if {[catch {exec git rev-parse --short HEAD} commit]} {
+    set tree "a tree outside git"
+} else {
+    set tree "commit $commit"
+    if {![catch {exec git status --porcelain -- spice benches/op.sp} changes] && $changes ne ""} {
+        append tree " with local changes to [join [lmap line [split $changes \n] {lindex $line end}] {, }]"
+    }
+}
+
+# Format the margin table
 set lines {}
 lappend lines "Generated by make margins (tclsh tools/margins.tcl), do not edit."
 lappend lines ""
-lappend lines "Least Vds - Vdsat over the signal path, in mV, at the DC operating point with no signal."
-lappend lines "Schematic, from signoff sim $config op --corner CORNER --samples 0 --schematic."
-lappend lines "PMOS figures are magnitudes. A margin below 100 mV is marked *, a least margin that leaves out a device ?."
-lappend lines "M1 gm and Id are in high gain. The input column is the device of the step (M1, M2, M3)."
+lappend lines "Least Vds - Vdsat over the high-gain, 9 dB and 18 dB steps, in mV, and the step that set it,"
+lappend lines "at the DC operating point with no signal. Every block on its schematic, from"
+lappend lines "signoff sim $config op --corner CORNERS --samples 0 --schematic on $tree."
+lappend lines "PMOS figures are magnitudes. The input column is the device of the step (M1, M2, M3)."
+lappend lines "Input and M4 margins under $watched_mv mV are marked *, a device that could not be read ?."
+lappend lines "M1 Id and gm and the bias reference unit's current (Mn1 Id) are in high gain."
 lappend lines ""
-set header [format "%-8s %-9s %6s %-6s | %6s %6s %6s %6s %6s | %8s %8s" \
-    Corner Step Least "Set by" input M4 Mpl Mf Msink "gm (mS)" "Id (mA)"]
+set header [format "%-16s" Corner]
+foreach column $columns {
+    append header [format " %9s" $column]
+}
+append header " |"
+foreach extra $extras {
+    append header [format " %9s" [lindex $extra 0]]
+}
 lappend lines $header
 lappend lines [string repeat - [string length $header]]
 foreach row $rows {
-    lassign $row corner name least setter margins gm id
-    set cells {}
+    lassign $row name margins figures
+    set line [format "%-16s" $name]
     foreach column $columns {
-        if {[dict exists $margins $column]} {
-            set value [dict get $margins $column]
-            if {[string is double -strict $value] && $value < 100} {
-                append value *
-            }
+        if {![dict exists $margins $column]} {
+            set cell "?"
+        } elseif {[dict get $margins $column] eq "missing"} {
+            set cell "?"
         } else {
-            set value -
+            lassign [dict get $margins $column] margin label
+            set mark [expr {$column in $watched && $margin < $watched_mv ? "*" : " "}]
+            set cell [format "%4.0f %-2s%s" $margin $label $mark]
         }
-        lappend cells $value
+        append line [format " %9s" $cell]
     }
-    if {[string is double -strict $least] && $least < 100} {
-        append least *
+    append line " |"
+    foreach extra $extras {
+        set heading [lindex $extra 0]
+        set cell ?
+        if {[dict exists $figures $heading]} {
+            set cell [dict get $figures $heading]
+        }
+        append line [format " %9s" $cell]
     }
-    if {"missing" in [dict values $margins]} {
-        append least ?
-    }
-    lappend lines [format "%-8s %-9s %6s %-6s | %6s %6s %6s %6s %6s | %8s %8s" \
-        $corner $name $least $setter {*}$cells $gm $id]
+    lappend lines $line
 }
+
+# Format the supply table
+lappend lines ""
+lappend lines "Core current (M1 Id, high gain) at 1.62 and 1.98 V, in mA. The spread is 100 (I(1.98) - I(1.62)) / I(1.62),"
+lappend lines "marked * beyond $spread_limit %."
+lappend lines ""
+set header [format "%-7s %5s %8s | %8s %8s %8s" Process Temp Passives 1.62 1.98 Spread]
+lappend lines $header
+lappend lines [string repeat - [string length $header]]
+foreach pair $pairs {
+    lassign $pair key low high
+    lassign $key process temp res
+    if {[dict exists $currents $low] && [dict exists $currents $high]} {
+        set low_ma [dict get $currents $low]
+        set high_ma [dict get $currents $high]
+        set spread [expr {100.0 * ($high_ma - $low_ma) / $low_ma}]
+        set mark [expr {abs($spread) > $spread_limit ? "*" : ""}]
+        lappend lines [format "%-7s %5s %8s | %8.2f %8.2f %7.1f%s" $process $temp $res $low_ma $high_ma $spread $mark]
+    } else {
+        lappend lines [format "%-7s %5s %8s | %8s %8s %8s" $process $temp $res ? ? ?]
+    }
+}
+
+# List what could not be read
 if {[llength $failures]} {
     lappend lines ""
-    lappend lines "Not read, so a least margin marked ? leaves these devices out:"
-    foreach failure [summarize $failures [expr {[llength $corners] * [llength $steps] / 2}]] {
+    lappend lines "Not read, so a figure marked ? is missing:"
+    foreach failure [summarize $failures [llength $names]] {
         lappend lines "  $failure"
     }
 }

@@ -81,9 +81,9 @@ The first two patch the schematic and the drawing together, so the extracted cor
 | ss_cold | 251 mV | 248 mV | PMOS load | 91 mS | 5.4 mA |
 | ff_cold | 214 mV | 217 mV | cascode | 136 mS | 9.3 mA |
 
-### Crossings
+### Sweep
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (slow and cold and fast and hot at 1.62 V, and passives against transistors), on the schematic of commit 2c53358, and writes doc/crossings.txt. ac, stab and start-up at ramps of 1 us to 1 ms meet their rows at every crossing. The buffer misses its -1.5 dB share of the gain budget by 0.06 dB at fast and hot at 1.62 V. The detector block, biased from lna_bias as in the macro, reads a 20 mV tone 1.9 to 2.3 dB off at three crossings, because its weak-inversion conversion scales with kT/q and its gain stage does not follow the reference across the res and cap corners. Both are listed in signoff/pending.
+`make sweep` runs the short benches at all 40 combinations of process, supply, temperature and passives with the core extracted, and the walk at the eight combinations nearest a step or gain limit, through `signoff sim tools/kohstep_sweep.toml`, and writes doc/sweep.txt. The run on the tree of commit 3143dea with the new stability grid and the loop bench records 70 misses judged by signoff outside the lock's corners: step18 from 16.53 to 19.21 dB, Rollet K down to 0.945 at 1.98 V and -40 C, and the loop's phase margin under 45 degrees at most combinations. They are listed in signoff/pending. A supply-proof bias that holds the core current within 5% is recorded in doc/attempts.md but not adopted, because it moves step18 under 17 dB at ss_hot.
 
 ### CPU time
 
@@ -107,9 +107,15 @@ The core's extraction for simulation joins each device's fingers (layout/fingers
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification, the drawn core's DRC, LVS and extraction, and the planted faults. Only a run whose last line says SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys (with read_slang), OpenVAF, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, KLayout, make, patch, tclsh with tcllib and the SKY130 PDK under $PDK_ROOT. `make curves` also needs gnuplot (the Debian package gnuplot-nox), which CI does not use.
 
-Run every bench at the typical corner and print the results table:
+Build the controller's co-simulation library and the core's layout, which every bench needs, and the model:
+
+    make cosim layout model
+
+Run every bench at the typical corner and print one line per row of the specification, with its worst value, its range over samples, its limit and the netlist it came from:
 
     make typical
+
+The benches run side by side, as many at a time as `nproc` gives (set `TYPICAL_JOBS` to change it). Every row runs with the core extracted and the other blocks on their schematics. The ac bench keeps its 20 mismatch samples. Every other bench runs without samples, so the detector's mismatch row is left out (`signoff sim signoff/kohstep.toml walk --corner tt` runs it). On 2 cores it takes about 7 minutes, most of it the walk and the two-tone bench.
 
 Run the tests of the measurement scripts:
 
@@ -123,8 +129,8 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | draws the core into build/layout/ and extracts it for simulation |
 | `make layout-png` | renders doc/lna_core_layout.png |
-| `make margins` | least Vds minus Vdsat of the signal path per step and corner, into doc/margins.txt |
-| `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives, into doc/crossings.txt |
+| `make margins` | least Vds minus Vdsat of the signal path over the three amplifying steps, core and bias currents, and the core current's supply spread, at the lock's four corners and every combination of the sweep, schematic, into doc/margins.txt (`MARGINS_JOBS` sets the cores) |
+| `make sweep` | ac (5 mismatch samples), noise, stab, startup and loop, and the buffer and detector block decks, at all 40 combinations of process, supply, temperature and passives with the core extracted, then the walk at the 8 combinations closest to a step or gain limit, into doc/sweep.txt (`SWEEP_JOBS`, `SWEEP_CORNERS` and `SWEEP_WALKS` set the job count, a subset and the number of walks) |
 | `make detector-curve` | the typical detector transfer curve in data/ |
 | `make model-records` | the model's sweeps of gain, S11, NF and IIP3 in every step at tt, into doc/model_records.md |
 | `make curves` | the datasheet's curves at tt with the core extracted, into doc/*.png |

@@ -13,3 +13,24 @@ The s11 row (at most -7 dB) is met. The worst figure is -7.7 dB at ss_hot (.ci/r
 | 3 | Soff1 from 0.5 to 4 um, with Rf_9 9 and Rf_18 15 units | -8.89 dB | bypass minimum -5.88 dB, step9 9.99 dB at ff_cold |
 
 Soff1 works because a stronger off switch turns the path through Cg1 into a resistive shunt on the antenna node. The same shunt lowers the gain of every step but high gain, so the step ratios and the bypass move too far. The best trade found (Soff1 2.5 um with Rf_9 9 and Rf_18 15 units) gives -8.34 dB at ss_hot, costs 0.5 dB of bypass margin and leaves step18 at 17.16 dB at ss_hot. It was not adopted, because it needs the feedback bank's centroid redrawn for three odd counts and buys only 0.5 dB. The next lever is a series switch between the antenna node and Cg1, about 400 um wide to keep high-gain NF within 0.1 dB, or less wiring capacitance on core_out and the feedback node.
+
+## Supply-proof core bias and a cascode gate that tracks core_out
+
+The core current follows the supply (18.8 to 46.8% from 1.62 to 1.98 V in doc/margins.txt) and M4 leaves saturation at 1.98 V and 85 C. A redesign of the bias was drawn, extracted and simulated, and it is kept as doc/attempts/bias_supply.patch. It holds the core current within 1.5 to 4.1% over the supply at the eleven combinations run on the schematic (op bench), keeps M1 and M4 at least 0.24 and 0.30 V inside saturation at all 44 corners, and passes DRC and LVS (`signoff run signoff/kohstep_core.toml`, SIGNOFF PASS). It was not adopted, because it moves the 18 dB step out of its window at ss_hot.
+
+The changes are these:
+- The load mirror (Mpl, Mpd) is a low-threshold PMOS at L = 1 um, so the load reference's sink has 0.30 V or more at 1.62 V. At L = 0.45 um the low-threshold device had 2.8 times the output conductance and cost up to 1.2 dB of gain.
+- A second diode-side PMOS (Mpx, gate on ground) holds Mpd's drain near core_out, so both sides of the mirror see nearly the same Vds.
+- The sink is cascoded, and the reference, the sink and their cascodes get their own gate (vnc) instead of vcas. The reference then moves 2% over the supply.
+- vcas is a Vgs of M4's density (Mr) above a tap of the vb divider, so d1 follows core_out. The tap is held at AC ground by 5.4 pF and vcas gets 4 pF beside M4, because a cascode gate that follows core_out costs 0.9 dB of gain.
+- The start-up circuit watches a copy of the reference current instead of a gate voltage.
+
+Figures from `signoff sim signoff/kohstep.toml ac --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the re-extracted core, in the order tt, ss_hot, ss_cold, ff_cold:
+
+| Attempt | Change | step18 (dB) | High-gain gain (dB) | Cost |
+|---|---|---|---|---|
+| 1 | As above, 190 load fingers (9.1 mA at tt), tap at 0.43 of core_out | 17.49, 16.73, 17.09, 18.42 | 14.59, 14.42, 14.72, 13.46 | step18 under 17 dB at ss_hot |
+| 2 | 170 load fingers (8.2 mA at tt) | 17.85, 17.05, 17.44, 18.79 | 14.44, 14.41, 14.58, 13.34 | 1.74 dB of spread, no room for mismatch |
+| 3 | As 2, with the tap at 0.55 of core_out | 17.82, 17.03, 17.42, 18.57 | 14.44, 14.40, 14.60, 13.46 | 1.54 dB of spread, ss_hot still at the edge |
+
+With attempt 1, NF reads 3.34, 3.77, 2.83 and 3.02 dB (noise bench, same corners). That is 0.16 dB better at ss_hot, because the core current no longer falls at 1.62 V. The committed bias gives step18 from 17.17 to 18.48 dB over the same corners with 20 samples. The 18 dB step's gain is set by a divider and a feedback group whose ratio depends on gm and on the passive corner. A bias that holds the current at 1.62 V moves the slow corners, which have the high passives, toward the low edge. The next lever is a step18 ratio that depends less on gm, for example more loop gain in the 18 dB step, before this bias can land.

@@ -107,3 +107,15 @@ The controller's three-clock wait before it compares step samples counted from r
 
 ## Noise plot lost after several analyses
 The first curve deck ran the four ac sweeps and then .noise, and `setplot noise1` found no such plot, so the NF curve was empty and the deck failed (signoff sim tools/kohstep_curves.toml curves at tt). The deck now runs .noise first, as the noise bench does.
+
+## Low-threshold load at short length
+The supply-proof bias of the recorded attempt (doc/attempts.md) first drew the load mirror as a low-threshold PMOS at L = 0.45 um for the sink's headroom. Its output conductance was 2.8 times that of the standard device at the same current, and high-gain gain fell by up to 1.2 dB (ac, schematic). At L = 1 um, with the width scaled to keep Vdsat, the output resistance is back to about 1.2 kohm.
+
+## Cascode gate that follows core_out
+In the same attempt vcas was first a Vgs above a tap of the vb divider with no AC ground at the tap. The cascode gate then carried part of core_out's signal and fed back on the load, which cost 0.9 dB of gain at ff_cold (schematic). The tap now has 5.4 pF to ground and vcas 4 pF beside M4.
+
+## Start-up sensed on a gate voltage
+With the reference's cascodes on their own gate, the start-up inverter watched that gate, and the operating point at ss, -40 C, 1.62 V settled with the reference at 0.3 uA, where the gate already sits near the inverter's threshold (op bench, schematic). The inverter now watches a quarter-unit copy of the reference current across a resistor, which is near ground in that state.
+
+## Step18 window against a supply-proof bias
+Holding the core current at 1.62 V moved step18 at ss_hot from 17.2 to 16.7 dB on the extracted core, because the 18 dB step's ratio follows gm and the passive corner. The attempt was not adopted, and the bias findings stay open (doc/attempts.md).
