@@ -114,7 +114,8 @@ dev Rbs [res 5p73] {l 0.51} {rfin mbs}
 dev Rdmp [res 5p73] {l 0.51} {rfin dmp}
 dev Rbt [res 5p73] {l 0.9} {rfin mbt}
 dev Rt [res 1p41] {l 3} {core_out vb}
-set short_row [concat $bank_row {RL Rdl1 Rdl2 Rdl3 Rdl4 Rbs Rdmp Rbt Rt}]
+foreach k {1 2 3 4} {dev Rdd$k [res 5p73] {l 0.51} {vdd ddm}}
+set short_row [concat $bank_row {RL Rdl1 Rdl2 Rdl3 Rdl4 Rbs Rdmp Rbt Rt Rdd1 Rdd2 Rdd3 Rdd4}]
 
 # Split the long resistors into equal series units
 set long_row {}
@@ -126,9 +127,9 @@ dev Rth [res 1p41] {l 40} {core_out hold_gate}
 dev Rdp [res 1p41] {l 20} {vdd spd}
 dev Rpf [res 1p41] {l 20} {ibp pgl}
 lappend long_row Rdc Rb Rd9 Rd18 Rth Rdp Rpf
-lappend long_row {*}[chain Rg1 4 0p35 40 {vb g1}]
-lappend long_row {*}[chain Rg2 10 0p35 50 {vb g2}]
-lappend long_row {*}[chain Rg3 10 0p35 50 {vb g3}]
+lappend long_row {*}[chain Rg1 12 0p35 40 {vb g1}]
+lappend long_row {*}[chain Rg2 20 0p35 50 {vb g2}]
+lappend long_row {*}[chain Rg3 20 0p35 50 {vb g3}]
 lappend long_row {*}[chain Rnfb 2 1p41 40 {nfb vss}]
 lappend long_row {*}[chain Rbh 10 1p41 53 {hold_gate vss}]
 lappend long_row {*}[chain Rst 7 0p35 50 {stretch vss}]
@@ -144,7 +145,7 @@ proc caps {stem count side pins} {
     return $names
 }
 set big_caps [concat [caps Cfb 16 $cap_big {core_out nfb}] [caps Cg1 11 $cap_big {rfin g1}] \
-    [caps Cpg 3 $cap_big {vdd pgl}] [caps Cvrl 22 $cap_big {vrl vss}]]
+    [caps Cpg 3 $cap_big {vdd pgl}] [caps Cvrl 22 $cap_big {vrl vss}] [caps Cdd 2 $cap_big {ddm vss}]]
 dev Cst $mim [list w $cap_timer l $cap_timer] {stretch vss}
 dev Crl $mim [list w $cap_timer l $cap_timer] {release vss}
 

@@ -258,24 +258,23 @@ foreach corner $corners {
 puts "margins: read [llength $rows] corners"
 
 # Pair the corners that differ only in supply
+proc supply_key {corner} {
+    if {![dict exists $corner vdd] || ![dict exists $corner res]} {
+        return {}
+    }
+    list [dict get $corner process] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]
+}
 set pairs {}
 set seen {}
 foreach corner $corners {
-    if {![dict exists $corner vdd] || ![dict exists $corner res]} {
-        continue
-    }
-    set key [list [dict get $corner process] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]
-    if {$key in $seen} {
+    set key [supply_key $corner]
+    if {$key eq "" || $key in $seen} {
         continue
     }
     set low {}
     set high {}
     foreach other $corners {
-        if {![dict exists $other vdd] || ![dict exists $other res]} {
-            continue
-        }
-        set other_key [list [dict get $other process] [dict get $other temp] [dict get $other res] [dict get $other cap]]
-        if {$other_key ne $key} {
+        if {[supply_key $other] ne $key} {
             continue
         }
         if {[dict get $other vdd] == 1.62 && $low eq ""} {

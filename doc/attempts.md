@@ -34,3 +34,16 @@ Figures from `signoff sim signoff/kohstep.toml ac --corner tt,ss_hot,ss_cold,ff_
 | 3 | As 2, with the tap at 0.55 of core_out | 17.82, 17.03, 17.42, 18.57 | 14.44, 14.40, 14.60, 13.46 | 1.54 dB of spread, ss_hot still at the edge |
 
 With attempt 1, NF reads 3.34, 3.77, 2.83 and 3.02 dB (noise bench, same corners). That is 0.16 dB better at ss_hot, because the core current no longer falls at 1.62 V. The committed bias gives step18 from 17.17 to 18.48 dB over the same corners with 20 samples. The 18 dB step's gain is set by a divider and a feedback group whose ratio depends on gm and on the passive corner. A bias that holds the current at 1.62 V moves the slow corners, which have the high passives, toward the low edge. The next lever is a step18 ratio that depends less on gm, for example more loop gain in the 18 dB step, before this bias can land.
+
+## Self-bias loop phase margin (at least 45 deg)
+
+The loop from core_out through vb to the active gate has a dominant pole at the gate (gate resistor against the gate's capacitance) and a second one at core_out, where the output resistance meets Cvrl and Cfb (69 pF together). At -40 C the output resistance and the DC loop gain are highest (43.6 dB at ss, -40 C, 1.98 V), so the crossover rises while the second pole falls. Figures from the loop bench (`signoff sim` with the sweep's combinations, core extracted, resistor lengths and capacitor counts edited in a copy of the extracted netlist and the schematic):
+
+| Attempt | Change | Least margin (deg) | Cost |
+|---|---|---|---|
+| 0 | As drawn before: Rg1 150 kohm, Rg2 and Rg3 465 kohm | 39.7 tt, 40.8 ss_hot, 32.6 ss_cold, 49.9 ff_cold, 31.3 at ss, -40 C, 1.98 V, high | none |
+| 1 | Rg1 450 kohm, Rg2 and Rg3 930 kohm (adopted, drawn) | 50.3 tt, 50.1 ss_hot, 38.2 ss_cold, 64.0 ff_cold, 37.6 at ss, -40 C, 1.98 V, high | 28 more resistor units in the long row |
+| 2 | Rg1 900 kohm, Rg2 and Rg3 1.4 Mohm | 54.1 tt, 40.7 ss_cold, 38.5 at ss, -40 C, 1.98 V, high | 60 more resistor units, not drawn |
+| 3 | As 1, with Cvrl halved to 11 units | 41.3 ss_cold | low-band gain, not adopted |
+
+In every attempt the least margin is in the 18 dB step at -40 C, whose crossover falls more slowly than its gate resistor rises. The row stays open with 38.2 deg at ss_cold (attempt 1). A lower loop gain at -40 C (a shorter load device, which costs high-gain gain at ff, 85 C) or a loop that senses core_out through a replica are the levers left.
