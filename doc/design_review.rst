@@ -358,3 +358,92 @@ review's own.
      - none
      - none; the window is open only after a make
      - ``stab``
+
+Review of the closed corners and the drawn core
+-----------------------------------------------
+
+The landing that closed the lock's four corners and drew the core was
+reviewed on its extracted core at combinations of process, supply,
+temperature and passives that the four corners never pair, with the
+project's own benches through ``signoff sim``. The failing cases give the
+review's figures. The fix column gives the state on commit f21cf32, with
+figures from ``make sweep`` (doc/sweep.txt) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The load-reference sink sits at its triode edge at 1.62 V, so M1's
+       current moves 27 to 29% between 1.62 and 1.98 V while the
+       reference moves 7%. step18 leaves its window and the walk counts
+       three steps at ss, -40 C, 1.62 V, low passives
+     - breaks step18 and function in range
+     - open. A supply-proof bias holds the core current within 1.5 to
+       4.1% and passes DRC and LVS, but moves step18 to 16.7 dB at
+       ss_hot, so it is kept as a recorded attempt. step18 reads 16.62 to
+       19.67 dB over the sweep (bias-supply, sweep-step18)
+     - ``make margins`` (supply spread), ``make sweep``
+   * - K2
+     - vcas follows the supply while core_out follows M1's Vgs, so M4 is
+       in triode at ff, 85 C, 1.98 V
+     - breaks hg_nf, eats gain margin
+     - open with K1. The recorded bias derives vcas from a tap of the vb
+       divider and keeps M1 and M4 0.24 and 0.30 V inside saturation at
+       44 corners (schematic)
+     - ``make margins``
+   * - K3
+     - M1's gate resistance (about 5.7 ohm) is in neither the kit model
+       nor the extraction. With it, NF reads 4.27 dB at ss_hot
+     - breaks hg_nf
+     - open, for the redraw of the core (review-K3)
+     - none yet
+   * - K4
+     - NF has no margin at 85 C. 4.01 dB at ff, 85 C, 1.62 V, high
+       passives
+     - breaks hg_nf in range
+     - open, for the redraw. NF reaches 4.10 dB at ff_lv_hot_low, 4.05 dB
+       at sf_lv_hot_low and 4.01 dB at ff_lv_hot_high (sweep-nf)
+     - ``noise`` in ``make sweep``
+   * - K5
+     - stab's 20-point grid hides a dip of K to 0.997 near 4.1 GHz
+     - breaks stability_k in range
+     - fixed. stab refines a 100-point grid with 41 points around each
+       step's least K, which came within 0.0003 of a 2000-point grid on
+       commit 382d1dd. The dip was the
+       1 nH supply wire ringing with the core's supply capacitance, and a
+       25 ohm, 3.6 pF decoupler in the core damps it. K is 1.241 or more
+       at all 40 combinations
+     - ``stab`` in ``signoff run`` and ``make sweep``
+   * - K6
+     - The detector's conversion scales with kT/q and with an unset gm,
+       and its error reaches 2.45 dB outside the lock's corners
+     - breaks the detector row in range
+     - open, for the detector's repair. The walk reads 2.46 dB at
+       ss_lv_cold_low (sweep-detector)
+     - ``walk`` and the detector deck in ``make sweep``
+   * - K7
+     - The crossings ran the schematic and judged limits in the project's
+       own script
+     - unsound check
+     - fixed. ``make sweep`` runs the extracted core through ``signoff
+       sim tools/kohstep_sweep.toml`` and records what signoff judges.
+       tools/crossings.tcl is removed
+     - ``make sweep``
+   * - K8
+     - The one-column floorplan costs 2.6 dB of gain and 2.5 dB of S11
+       against the schematic at ss_hot
+     - eats gain, NF and S11 margins
+     - open, for the redraw of the core (review-K8, review-L8)
+     - ``ac`` and ``noise``, schematic against extracted
+
+The same review found the self-bias loop, broken at vb, at 31 to 71 deg of
+phase margin. The gate resistors are now three and two times larger, and
+the loop bench (``signoff run``) reads 50.3, 50.1, 38.2 and 64.0 deg at tt,
+ss_hot, ss_cold and ff_cold. The row stays open with three recorded
+attempts (loop_pm, sweep-loop).

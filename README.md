@@ -21,41 +21,42 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8de5ca0 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. The analog figures equal those of the run on commit 2c53358, the last change to a circuit. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner.
+The figures below come from `.ci/run` on a clean clone of commit f21cf32 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner. The self-bias loop's phase margin, a row of the project's own, is missed at ss_cold and stays in signoff/pending with three recorded attempts (doc/attempts.md), so the run ends SIGNOFF OPEN for kohstep.
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| High-gain gain, least over the band | ac | at least 12 dB | 14.5 dB | 14.3 dB | 14.2 dB | 13.5 dB |
-| S11, worst over the band and steps | ac | at most -7 dB | -9.5 dB | -7.7 dB | -7.9 dB | -10.7 dB |
-| 9 dB step, 20 mismatch samples | ac | 8 to 10 dB | 9.09 to 9.29 dB | 9.04 to 9.15 dB | 9.16 to 9.34 dB | 9.28 to 9.52 dB |
-| 18 dB step, 20 mismatch samples | ac | 17 to 19 dB | 17.41 to 17.85 dB | 17.17 to 17.35 dB | 17.73 to 18.09 dB | 17.83 to 18.48 dB |
+| High-gain gain, least over the band | ac | at least 12 dB | 14.6 dB | 14.3 dB | 14.2 dB | 13.6 dB |
+| S11, worst over the band and steps | ac | at most -7 dB | -9.4 dB | -7.7 dB | -7.9 dB | -10.7 dB |
+| 9 dB step, 20 mismatch samples | ac | 8 to 10 dB | 9.05 to 9.25 dB | 9.00 to 9.11 dB | 9.13 to 9.31 dB | 9.24 to 9.50 dB |
+| 18 dB step, 20 mismatch samples | ac | 17 to 19 dB | 17.41 to 17.83 dB | 17.16 to 17.33 dB | 17.72 to 18.06 dB | 17.86 to 18.46 dB |
 | Bypass gain over the band | ac | -6 to 0 dB | -4.7 to -2.9 dB | -5.1 to -3.0 dB | -5.0 to -3.0 dB | -4.4 to -2.8 dB |
 | High-gain NF at 500 MHz | noise | at most 4.0 dB | 3.31 dB | 3.93 dB | 3.06 dB | 2.91 dB |
-| High-gain IIP3 | iip3 | at least -12 dBm | -2.3 dBm | -6.7 dBm | -2.6 dBm | +3.0 dBm |
-| Rollet K, least over 10 MHz to 10 GHz | stab | above 1 | 1.24 | 1.24 | 1.27 | 1.10 |
-| Largest abs(delta) | stab | below 1 | 0.79 | 0.80 | 0.80 | 0.78 |
+| High-gain IIP3 | iip3 | at least -12 dBm | -2.4 dBm | -6.7 dBm | -2.6 dBm | +2.9 dBm |
+| Rollet K, least over 10 MHz to 10 GHz | stab | above 1 | 1.29 | 1.24 | 1.27 | 1.36 |
+| Largest abs(delta) | stab | below 1 | 0.79 | 0.80 | 0.79 | 0.77 |
+| Self-bias loop phase margin, least over the three active steps | loop | at least 45 deg (project row) | 50.3 deg | 50.1 deg | 38.2 deg | 64.0 deg |
 | Supply current after start-up, 1 us and 1 ms ramps | startup | at least 2 mA | 14.4 mA | 12.9 mA | 9.5 mA | 15.2 mA |
 | Total power, high gain | startup | at most 30 mW | 25.9 mW | | | |
 | Steps working in the walk | walk | 4 | 4 | 4 | 4 | 4 |
-| Detector-derived gain error | walk | at most 1.5 dB | 0.21 dB | 0.84 dB | 0.76 dB | 1.16 dB |
-| Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.11 to 0.45 dB | | | |
-| Model against transistors, high-gain gain over the band | model | at most 0.5 dB | 0.054 dB | 0.065 dB | 0.051 dB | 0.093 dB |
+| Detector-derived gain error | walk | at most 1.5 dB | 0.21 dB | 0.85 dB | 0.79 dB | 1.16 dB |
+| Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.11 to 0.46 dB | | | |
+| Model against transistors, high-gain gain over the band | model | at most 0.5 dB | 0.080 dB | 0.098 dB | 0.085 dB | 0.095 dB |
 | Controller bench failures | rtl | 0 | 0 | | | |
 | Routing, antenna and unrouted-net violations | flow | 0 | 0 | | | |
 | Worst slack, slow corner (ss, 100 C, 1.60 V), 5% derate | flow | at least 0 | 0.239 ns | | | |
 | Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | flow | at least 0 | 0.161 ns | | | |
 
-The 18 dB step's IIP3, a stretch row, is +9.9 to +11.0 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 3.0 to 3.4 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
+The 18 dB step's IIP3, a stretch row, is +9.8 to +10.9 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 3.0 to 3.4 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
 
 The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md, made on the tree committed as b90497d, core extracted). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
 
-The margins aimed for at the worst corner are met for gain (1.5 dB) and power (4.1 mW). They are missed for NF (0.07 dB at ss_hot against 0.5 dB), S11 (0.66 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.17 dB inside its window at ss_hot against 0.3 dB) and the detector (0.34 dB at ff_cold against 0.5 dB).
+The margins aimed for at the worst corner are met for gain (1.56 dB) and power (4.1 mW) and for K (1.24 at ss_hot against 1.2). They are missed for NF (0.07 dB at ss_hot against 0.5 dB), S11 (0.69 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.16 dB inside its window at ss_hot against 0.3 dB) and the detector (0.34 dB at ff_cold against 0.5 dB).
 
-The walk also prints the time from each make until core_out is within 10 mV of its level and until the no-signal reading is within 1 mV. At tt these are 778 and 717 ns in high gain, where the bias starts with the step and the tester waits 1 us, 184 and 295 ns in the 9 dB step and 187 and 302 ns in the 18 dB step. At ss_cold the 9 and 18 dB steps are still inside those bands when the no-signal reading starts at 400 ns, and the detector error there is 0.76 dB. The largest excursion beyond the rails is 0.41 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current falls to 8 uA within 250 ns.
+The walk also prints the time from each make until core_out is within 10 mV of its level and until the no-signal reading is within 1 mV. At tt these are 812 and 616 ns in high gain, where the bias starts with the step and the tester waits 1 us, 181 and 290 ns in the 9 dB step and 185 and 298 ns in the 18 dB step. At ss_cold the 18 dB step is still outside those bands when the no-signal reading starts at 400 ns, and the detector error there is 0.79 dB. The largest excursion beyond the rails is 0.41 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current is 7.6 uA at tt.
 
 ### Drawn core
 
-`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.65 to 14.70 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 390 by 623 um.
+`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.67 to 14.72 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 392 by 625 um.
 
 ### Planted faults
 
@@ -66,28 +67,23 @@ The walk also prints the time from each make until core_out is within 10 mV of i
 | tests/faults/divider_unit_dummy.patch | one series unit of the 18 dB divider drawn as a dummy | LVS, in signoff/kohstep_core.toml |
 | tests/faults/code_one_clock.patch | a new step code taken on the first clock instead of two | logic_bench row (89 failures) |
 
-The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on 8de5ca0 every fault is caught, and both configurations end SIGNOFF PASS (exit 0). signoff/pending still prints the S11 margin aimed for (review-L8) and the two crossing findings, which are the project's own items and gate no row.
+The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on f21cf32 every fault is caught. kohstep_core ends SIGNOFF PASS, and kohstep ends SIGNOFF OPEN because the loop's phase margin (loop_pm) is missed at ss_cold. signoff/pending prints that row, the sweep's misses outside the lock's corners and the open review findings, with their figures.
 
 `signoff run --release` on both configurations, on a clean clone of a4c9d5e, reported SIGNOFF PASS for kohstep and for kohstep_core, with the release bars on and no check left unrun.
 
 ### Saturation margins
 
-`make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point, schematic, on commit 2c53358. The 9 and 18 dB steps sit a few mV higher on core_out than high gain, because the idle M1's gate resistor loads vb.
+`make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point over the three amplifying steps, with every block on its schematic, at the lock's four corners and the sweep's 40 combinations (doc/margins.txt, commit f21cf32). At the lock's corners the cascode M4 has 146 mV at tt, 181 mV at ss_hot, 342 mV at ss_cold and 212 mV at ff_cold, and the PMOS load 109 mV at ss_hot. M1 carries 8.77 mA (111.5 mS) at tt, 7.62 mA at ss_hot, 5.42 mA at ss_cold and 9.31 mA at ff_cold.
 
-| Corner | Least margin, high gain | Least margin, 9 and 18 dB | Set by | M1 gm | M1 current |
-|---|---|---|---|---|---|
-| tt | 148 mV | 151 mV | cascode | 112 mS | 8.8 mA |
-| ss_hot | 108 mV | 105 mV | PMOS load | 93 mS | 7.6 mA |
-| ss_cold | 251 mV | 248 mV | PMOS load | 91 mS | 5.4 mA |
-| ff_cold | 214 mV | 217 mV | cascode | 136 mS | 9.3 mA |
+Outside the lock's corners M4 leaves saturation at 1.98 V and 85 C (down to -55 mV at ff, 1.98 V, 85 C, high passives), and the core current moves 22 to 47% between 1.62 and 1.98 V, because the load reference follows the supply. Both are listed as bias-supply in signoff/pending, with the recorded supply-proof bias in doc/attempts.md.
 
 ### Sweep
 
-`make sweep` runs the short benches at all 40 combinations of process, supply, temperature and passives with the core extracted, and the walk at the eight combinations nearest a step or gain limit, through `signoff sim tools/kohstep_sweep.toml`, and writes doc/sweep.txt. The run on the tree of commit 3143dea with the new stability grid and the loop bench records 70 misses judged by signoff outside the lock's corners: step18 from 16.53 to 19.21 dB, Rollet K down to 0.945 at 1.98 V and -40 C, and the loop's phase margin under 45 degrees at most combinations. They are listed in signoff/pending. A supply-proof bias that holds the core current within 5% is recorded in doc/attempts.md but not adopted, because it moves step18 under 17 dB at ss_hot.
+`make sweep` runs the short benches at all 40 combinations of process, supply, temperature and passives with the core extracted, and the walk at the eight combinations nearest a step or gain limit, through `signoff sim tools/kohstep_sweep.toml`, and writes doc/sweep.txt. The run on commit f21cf32 took 18.7 minutes of wall time and 146 CPU minutes on 8 cores. Rollet K is 1.241 or more at every combination. signoff judged 43 misses, 14 of them the power row, which holds at typical only. The others are step18 (16.62 to 19.67 dB, out of its window at 9 combinations, and the walk counts 3 steps at all 8 walked), the self-bias loop's phase margin (36.9 to 44.5 degrees at 8 combinations, all at -40 C), high-gain NF (up to 4.10 dB at ff, 1.62 V, 85 C) and the detector (2.46 dB at ss, 1.62 V, -40 C, low passives). Each is listed in signoff/pending with its figures. A supply-proof bias that holds the core current within 5% is recorded in doc/attempts.md but not adopted, because it moves step18 under 17 dB at ss_hot.
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes. No run was made on 2 cores, where 160 CPU minutes would take about 80 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, and the one on f21cf32 27.6 minutes and 177 CPU minutes. No run was made on 2 cores, where 177 CPU minutes would take about 90 minutes of wall time.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
@@ -167,6 +163,6 @@ Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every lat
 | meas/ | Tcl measurement package (raw files, tones, IIP3, worst case, detector conversion) |
 | tests/ | tests of the measurement package and their cases, the controller testbench, planted faults |
 | data/ | typical detector transfer curve, generated by `make detector-curve` |
-| tools/ | the results script behind `make typical`, the detector curve generator, the datasheet's curves and table, the margin and crossing runs |
+| tools/ | the results script behind `make typical`, the detector curve generator, the datasheet's curves and table, the margin and sweep runs |
 | layout/ | the core's Magic script, its extraction for simulation and the picture |
-| doc/ | datasheet and its curves, design review, design notes, recorded attempts, controller and tester guides, model records, the margin and crossing tables, the layout picture |
+| doc/ | datasheet and its curves, design review, design notes, recorded attempts, controller and tester guides, model records, the margin and sweep tables, the layout picture |
