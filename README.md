@@ -75,7 +75,7 @@ The first two patch the schematic and the drawing together, so the extracted cor
 
 `make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point over the three amplifying steps, with every block on its schematic, at the lock's four corners and the sweep's 40 combinations (doc/margins.txt, commit f21cf32). At the lock's corners the cascode M4 has 146 mV at tt, 181 mV at ss_hot, 342 mV at ss_cold and 212 mV at ff_cold, and the PMOS load 109 mV at ss_hot. M1 carries 8.77 mA (111.5 mS) at tt, 7.62 mA at ss_hot, 5.42 mA at ss_cold and 9.31 mA at ff_cold.
 
-Outside the lock's corners M4 leaves saturation at 1.98 V and 85 C (down to -55 mV at ff, 1.98 V, 85 C, high passives), and the core current moves 22 to 47% between 1.62 and 1.98 V, because the load reference follows the supply. Both are listed as bias-supply in signoff/pending, with the recorded supply-proof bias in doc/attempts.md.
+Outside the lock's corners M4 leaves saturation at 1.98 V and 85 C (down to -55 mV at ff, 1.98 V, 85 C, high passives), and the core current moves 19 to 47% between 1.62 and 1.98 V, because the load reference follows the supply. Both are listed as bias-supply in signoff/pending, with the recorded supply-proof bias in doc/attempts.md.
 
 ### Sweep
 
@@ -83,7 +83,7 @@ Outside the lock's corners M4 leaves saturation at 1.98 V and 85 C (down to -55 
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, and the one on f21cf32 27.6 minutes and 177 CPU minutes. No run was made on 2 cores, where 177 CPU minutes would take about 90 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, and the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes. No run was made on 2 cores, where 177 CPU minutes would take about 90 minutes of wall time.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
