@@ -50,7 +50,7 @@ XCg1_8 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_9 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_10 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCg1_11 rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRg1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=480 $ 450k puts the self-bias loop's crossover near 0.7 MHz, under the pole of core_out's coupling capacitors
+XRg1 vb g1 vss sky130_fd_pr__res_high_po w=0.35 l=480 $ 450k puts the self-bias loop's crossover near 0.7 MHz at tt, under the pole of core_out's coupling capacitors
 XSoff1 g1 g_hg_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 800 ohm, M1 off 20 ns into the break and after Mhold has taken over
 XTn1 vb wn1 g1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ shorts Rg1 in the window, wide because both ends sit near vb
 XTp1 vb wc1 g1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -90,7 +90,7 @@ XC9b_11 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_12 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_13 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9b_14 g2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRg2 vb g2 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 930k on the divider, crossover near 0.9 MHz
+XRg2 vb g2 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 930k on the divider, crossover near 0.9 MHz at tt
 XSoff2 g2 g_m9_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the divider in about 10 ns
 XTn2 vb wn2 g2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of M1's, for a third of its gate capacitance
 XTp2 vb wc2 g2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -118,7 +118,7 @@ XC18b_10 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_11 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_12 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC18b_13 g3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRg3 vb g3 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 930k on the divider, crossover near 1.2 MHz
+XRg3 vb g3 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 930k on the divider, crossover near 1.2 MHz at tt
 XSoff3 g3 g_m18_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTn3 vb wn3 g3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XTp3 vb wc3 g3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

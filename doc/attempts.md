@@ -37,12 +37,12 @@ With attempt 1, NF reads 3.34, 3.77, 2.83 and 3.02 dB (noise bench, same corners
 
 ## Self-bias loop phase margin (at least 45 deg)
 
-The loop from core_out through vb to the active gate has a dominant pole at the gate (gate resistor against the gate's capacitance) and a second one at core_out, where the output resistance meets Cvrl and Cfb (69 pF together). At -40 C the output resistance and the DC loop gain are highest (43.6 dB at ss, -40 C, 1.98 V), so the crossover rises while the second pole falls. Figures from the loop bench (`signoff sim` with the sweep's combinations, core extracted, resistor lengths and capacitor counts edited in a copy of the extracted netlist and the schematic):
+The loop from core_out through vb to the active gate has a dominant pole at the gate (gate resistor against the gate's capacitance) and a second one at core_out, where the output resistance meets Cvrl and Cfb (69 pF together). At -40 C the output resistance and the DC loop gain are highest (43.6 dB at ss, -40 C, 1.98 V), so the crossover rises while the second pole falls. Figures from the loop bench with the core extracted. Attempt 0 is the .ci/run on 382d1dd and make sweep on the tree of 3143dea, attempt 1 the .ci/run and make sweep on f21cf32, and attempts 2 and 3 `signoff sim` with the sweep's combinations on a copy of the 382d1dd extraction and schematic with the resistor lengths and capacitor counts edited:
 
 | Attempt | Change | Least margin (deg) | Cost |
 |---|---|---|---|
 | 0 | As drawn before: Rg1 150 kohm, Rg2 and Rg3 465 kohm | 39.7 tt, 40.8 ss_hot, 32.6 ss_cold, 49.9 ff_cold, 31.3 at ss, -40 C, 1.98 V, high | none |
-| 1 | Rg1 450 kohm, Rg2 and Rg3 930 kohm (adopted, drawn) | 50.3 tt, 50.1 ss_hot, 38.2 ss_cold, 64.0 ff_cold, 37.6 at ss, -40 C, 1.98 V, high | 28 more resistor units in the long row |
+| 1 | Rg1 450 kohm, Rg2 and Rg3 930 kohm (adopted, drawn) | 50.3 tt, 50.1 ss_hot, 38.2 ss_cold, 64.0 ff_cold, 36.9 at ss, -40 C, 1.98 V, high | 28 more resistor units in the long row |
 | 2 | Rg1 900 kohm, Rg2 and Rg3 1.4 Mohm | 54.1 tt, 40.7 ss_cold, 38.5 at ss, -40 C, 1.98 V, high | 60 more resistor units, not drawn |
 | 3 | As 1, with Cvrl halved to 11 units | 41.3 ss_cold | low-band gain, not adopted |
 

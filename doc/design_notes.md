@@ -121,7 +121,7 @@ With the reference's cascodes on their own gate, the start-up inverter watched t
 Holding the core current at 1.62 V moved step18 at ss_hot from 17.2 to 16.7 dB on the extracted core, because the 18 dB step's ratio follows gm and the passive corner. The attempt was not adopted, and the bias findings stay open (doc/attempts.md).
 
 ## Supply bond wire ringing near 4 GHz
-Rollet K in high gain fell to 0.945 near 4.1 GHz at ss, -40 C, 1.98 V with high passives, and under 1 at four other 1.98 V, -40 C combinations (make sweep). With the bench's 1 nH supply wire shorted, K at that combination rose to 1.62, and with the 0.3 nH ground wire shorted it stayed under 1, so the supply wire ringing with the core's own supply capacitance was the cause. More damping on the antenna node lifted K too, but twice the damper capacitance cost 0.1 dB of NF at ss_hot, over the row. A decoupler of 25 ohm in series with 3.6 pF now sits across the core's supply, and K in high gain reads 1.50 to 1.61 at the lock's corners with no change in NF or gain (stab and noise benches, core extracted).
+Rollet K in high gain fell to 0.945 near 4.1 GHz at ss, -40 C, 1.98 V with high passives, and under 1 at four other 1.98 V, -40 C combinations (make sweep on the tree of 3143dea, core extracted). With the bench's 1 nH supply wire shorted in a copy of the stab deck, K at that combination rose to 1.62, and with the 0.3 nH ground wire shorted it stayed under 1, so the supply wire ringing with the core's own supply capacitance was the cause. More damping on the antenna node lifted K too, but twice the damper capacitance cost 0.1 dB of NF at ss_hot, over the row. A series RC on out lifted K as well and took the bypass gain to -8.5 dB at tt (ac bench, edited copy of the extracted netlist). A decoupler of 25 ohm in series with 3.6 pF now sits across the core's supply, and K in high gain reads 1.50 to 1.61 at the lock's corners with no change in NF or gain (stab and noise benches in the .ci/run on f21cf32, core extracted).
 
 ## Self-bias loop crossover near core_out's pole
-The self-bias loop crossed unity at 1.3 to 1.9 MHz, where core_out's output resistance and the 69 pF of Cvrl and Cfb add a second pole, so the phase margin was 33 to 48 deg at the lock's corners. Three times the high-gain gate resistor and twice the divider gate resistors moved the crossovers to 0.7 to 1.2 MHz and the margin to 50 deg or more at tt, ss_hot and ff_cold. At ss_cold the 18 dB step keeps 38 deg, because the output resistance, and with it the loop gain, is highest there while the second pole is lowest (doc/attempts.md).
+The self-bias loop crossed unity at 1.3 to 1.9 MHz, where core_out's output resistance and the 69 pF of Cvrl and Cfb add a second pole, so the phase margin was 33 to 48 deg at the lock's corners. Three times the high-gain gate resistor and twice the divider gate resistors moved the crossovers to 0.7 to 1.2 MHz at tt and the margin to 50 deg or more at tt, ss_hot and ff_cold (loop bench in the .ci/run on f21cf32, core extracted). At ss_cold the 18 dB step keeps 38 deg, because the output resistance, and with it the loop gain, is highest there while the second pole is lowest (doc/attempts.md).
