@@ -56,6 +56,7 @@ foreach st 0 1 2
   echo "op_step = $st"
   echo "core_out_{$st}_v = $&v(x1.core_out)"
   echo "out_{$st}_v = $&v(out)"
+  echo "vrl_{$st}_v = $&v(x1.xcore.vrl)"
   show m : vds vdsat gm id
 end
 .endc

@@ -38,6 +38,7 @@ proc chain {name count w l pins} {
 # Size the PMOS load, its diode and the small PMOS
 dev Mpl $pmos [list w $finger l 0.45 nf 216] {core_out pgl spl}
 dev Mpd $pmos {w 6.6 l 0.45 nf 1} {ibp ibp spd}
+dev Mrp $pmos [list w $finger l 0.45 nf 9] {vrl pgl srd}
 dev Prl $pmos {w 4 l 0.15 nf 2} {release brk_b vdd}
 dev Pst $pmos {w 2 l 0.15 nf 1} {stretch brk_b vdd}
 dev Sbyp $pmos {w 2 l 0.15 nf 1} {pgl byp_b vdd}
@@ -72,6 +73,8 @@ for {set k 0} {$k < $units} {incr k} {
     }
 }
 dev M4 $nmos [list w $finger l 0.15 nf 120] {core_out vcas d1}
+dev Mr4 $nmos [list w $finger l 0.15 nf 5] {vrl vcas rd1}
+dev Mr1 $nmos [list w $finger l 0.15 nf 5] {rd1 rg vss}
 dev Mhold $nmos [list w $finger l 0.15 nf 120] {d1 hold_gate hold_source}
 dev Shold $nmos [list w $finger l 0.15 nf 20] {hold_source release vss}
 dev Sd9 $nmos [list w $finger l 0.15 nf 8] {rfin g_m9 t9}
@@ -114,8 +117,14 @@ dev Rbs [res 5p73] {l 0.51} {rfin mbs}
 dev Rdmp [res 5p73] {l 0.51} {rfin dmp}
 dev Rbt [res 5p73] {l 0.9} {rfin mbt}
 dev Rt [res 1p41] {l 3} {core_out vb}
+dev Rtr [res 1p41] {l 3} {vrl rg}
+foreach k {1 2 3 4 5 6} {
+    set from [expr {$k == 1 ? "vdd" : "srd[expr {$k - 1}]"}]
+    set to [expr {$k == 6 ? "srd" : "srd$k"}]
+    dev Rrd_$k [res 5p73] {l 0.8} [list $from $to]
+}
 foreach k {1 2 3 4} {dev Rdd$k [res 5p73] {l 0.51} {vdd ddm}}
-set short_row [concat $bank_row {RL Rdl1 Rdl2 Rdl3 Rdl4 Rbs Rdmp Rbt Rt Rdd1 Rdd2 Rdd3 Rdd4}]
+set short_row [concat $bank_row {RL Rdl1 Rdl2 Rdl3 Rdl4 Rrd_1 Rrd_2 Rrd_3 Rrd_4 Rrd_5 Rrd_6 Rbs Rdmp Rbt Rt Rtr Rdd1 Rdd2 Rdd3 Rdd4}]
 
 # Split the long resistors into equal series units
 set long_row {}
@@ -125,8 +134,9 @@ dev Rd9 [res 1p41] {l 40} {t9 vss}
 dev Rd18 [res 1p41] {l 40} {t18 vss}
 dev Rth [res 1p41] {l 40} {core_out hold_gate}
 dev Rdp [res 1p41] {l 20} {vdd spd}
+dev Rbr [res 1p41] {l 26.2} {rg vss}
 dev Rpf [res 1p41] {l 20} {ibp pgl}
-lappend long_row Rdc Rb Rd9 Rd18 Rth Rdp Rpf
+lappend long_row Rdc Rb Rbr Rd9 Rd18 Rth Rdp Rpf
 lappend long_row {*}[chain Rg1 12 0p35 40 {vb g1}]
 lappend long_row {*}[chain Rg2 20 0p35 50 {vb g2}]
 lappend long_row {*}[chain Rg3 20 0p35 50 {vb g3}]
@@ -502,7 +512,7 @@ set cursor -2.0
 set left 2.0
 
 # Draw the PMOS row in one n-well with its guard ring
-set pmos_row {Mpl Mpd Prl Pst Sbyp Tp1 Tp2 Tp3 Ihg_p I9_p I18_p Ibrk_p Iw1_p Iw2_p Whg_pa Whg_pb Whg_ip W9_pa W9_pb W9_ip W18_pa W18_pb W18_ip}
+set pmos_row {Mpl Mpd Mrp Prl Pst Sbyp Tp1 Tp2 Tp3 Ihg_p I9_p I18_p Ibrk_p Iw1_p Iw2_p Whg_pa Whg_pb Whg_ip W9_pa W9_pb W9_ip W18_pa W18_pb W18_ip}
 row $pmos_row 1.0 $left
 read_geometry
 set here $stack
@@ -527,7 +537,7 @@ proc nmos_row {names up extra} {
     stub vss [expr {$::left - 1.6}] [expr {$bottom - 0.24}] 0.3
     set ::cursor [channel [expr {$bottom - 0.8}] $extra]
 }
-nmos_row {M4 Mhold Shold} core_out d1
+nmos_row {M4 Mhold Shold Mr4 Mr1} core_out d1
 set here {}
 
 # Draw the interdigitated input row inside its guard ring

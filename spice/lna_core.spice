@@ -217,6 +217,23 @@ XCvrl_20 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvrl_21 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvrl_22 vrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* vrl replica
+* A 1/24 copy of the load and the input stack, self-biased from its own drain
+* through vb's divider ratio, holds vrl at core_out's DC level through about
+* 200 ohm. core_out's DC resistance then falls to about RL, which lowers the
+* self-bias loop's gain and lifts its second pole.
+XRrd_1 vdd srd1 vss sky130_fd_pr__res_high_po w=5.73 l=0.8 $ six load degeneration units in series, 24 times the load's
+XRrd_2 srd1 srd2 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRrd_3 srd2 srd3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRrd_4 srd3 srd4 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRrd_5 srd4 srd5 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRrd_6 srd5 srd vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XMrp vrl pgl srd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.45 nf=9 ad=6.525 as=7.975 pd=47.61 ps=58.19 $ 9 of the load's 216 fingers
+XMr4 vrl vcas rd1 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.625 as=4.35 pd=26.45 ps=31.74 $ 5 of the cascode's 120 fingers
+XMr1 rd1 rg vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.625 as=4.35 pd=26.45 ps=31.74 $ 5 of M1's 120 fingers
+XRtr vrl rg vss sky130_fd_pr__res_high_po w=1.41 l=3
+XRbr rg vss vss sky130_fd_pr__res_high_po w=1.41 l=26.2
+
 * feedback bank, DC-blocked so its switches sit at 0 V
 * Each resistor is a parallel group of one 1.5 kohm unit (5, 10 and 16 units),
 * so the bank's ratios are unit counts.
