@@ -1,10 +1,12 @@
 # kohstep margin and sweep runs, outside CI
 .PHONY: margins sweep crossings
 
-# Print the saturation margins of the signal path at every corner and combination
+# Print the signal path's saturation margins, M1's gm times a feedback unit and the
+# core current's supply spread at every corner and combination
 MARGINS_JOBS ?= $(shell nproc)
+MARGINS_CORNERS ?=
 margins:
-	tclsh tools/margins.tcl --jobs $(MARGINS_JOBS)
+	tclsh tools/margins.tcl --jobs $(MARGINS_JOBS) --corners "$(MARGINS_CORNERS)"
 
 # Run the benches over every combination of the specification's ranges
 SWEEP_JOBS ?= 8
