@@ -7,7 +7,7 @@ set config signoff/kohstep.toml
 set jobs 1
 
 # Start the longest benches first
-set benches {walk iip3 flow model startup ac noise stab rtl}
+set benches {walk iip3 flow model startup ac loop noise stab rtl}
 foreach {option value} $argv {
     switch -- $option {
         --config { set config $value }
