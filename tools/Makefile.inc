@@ -9,6 +9,8 @@ margins:
 	tclsh tools/margins.tcl --jobs $(MARGINS_JOBS) --corners "$(MARGINS_CORNERS)"
 
 # Run the benches over every combination of the specification's ranges
+# SWEEP_WALKS counts the walks at the least step margins. The least loop margin,
+# the worst high-gain NF and the worst detector block error add up to three more.
 SWEEP_JOBS ?= 8
 SWEEP_CORNERS ?=
 SWEEP_WALKS ?= 8

@@ -6,6 +6,7 @@ cd $root
 lappend auto_path [file join $root meas]
 package require kohmeas
 package require md5
+source [file join $root tools walks.tcl]
 
 set config tools/kohstep_sweep.toml
 set work build/sweep
@@ -288,11 +289,14 @@ proc job_event {channel job} {
     set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
     set cpu 0.0
     set timing [dict get $job log].time
+    set last ""
     if {[file exists $timing]} {
         set last [lindex [split [string trim [slurp $timing]] \n] end]
-        if {[regexp {^(\S+) (\S+)$} $last -> user system]} {
-            set cpu [expr {$user + $system}]
-        }
+    }
+    if {[regexp {^(\S+) (\S+)$} $last -> user system]} {
+        set cpu [expr {$user + $system}]
+    } else {
+        lappend ::failures "[dict get $job label]: no CPU time in $timing"
     }
     set cpu_seconds [expr {$cpu_seconds + $cpu}]
     dict set job status $status
@@ -341,6 +345,28 @@ foreach name $names {
 }
 run_queue
 
+# Check that each bench of a signoff call ran at the combination
+#
+# signoff sim exits non-zero for a missed row as well as for a failed run, so
+# read its summary line of each bench, which holds either the figures or the
+# fault of the run that failed.
+proc run_problems {text benches name} {
+    set problems {}
+    foreach bench $benches {
+        set lines [regexp -all -inline -line "^$bench $name\\M\[^:\]*: .*\$" $text]
+        if {![llength $lines]} {
+            lappend problems "$bench printed no summary line"
+        }
+        foreach line $lines {
+            regexp {^[^:]*: (.*)$} $line -> body
+            if {![regexp {^\w+=} $body] || [regexp {runs failed|=none\M} $body]} {
+                lappend problems "run failed: $line"
+            }
+        }
+    }
+    return $problems
+}
+
 # Read the verdicts of the short benches
 set known [concat $walk_rows $ignored]
 foreach {row bench heading} $columns {
@@ -349,10 +375,17 @@ foreach {row bench heading} $columns {
 set results [dict create]
 foreach name $names {
     set found [dict create]
-    foreach log [list $work/ac/$name.log $work/short/$name.log] {
-        if {[file exists $log]} {
-            set found [dict merge $found [verdicts [slurp $log]]]
+    foreach {group benches} {ac {ac} short {noise stab startup loop}} {
+        set log $work/$group/$name.log
+        if {![file exists $log]} {
+            lappend failures "$group $name: no log at $log"
+            continue
         }
+        set text [slurp $log]
+        foreach problem [run_problems $text $benches $name] {
+            lappend failures "$group $name: $problem (see $log)"
+        }
+        set found [dict merge $found [verdicts $text]]
     }
     foreach row [dict keys $found] {
         if {$row ni $known} {
@@ -364,63 +397,13 @@ foreach name $names {
             lappend failures "$bench $name: signoff printed no verdict for $row (see $work/[expr {$bench eq "ac" ? "ac" : "short"}]/$name.log)"
             continue
         }
-        dict set results $name $row [dict get $found $row]
-    }
-}
-
-# Pick the combinations for the walk
-#
-# The walk judges every step's gain window, so rank by the least distance of
-# hg_gain, step9 and step18 inside the limits that signoff printed, worst first.
-set ranking {}
-foreach name $names {
-    set least ""
-    foreach row {hg_gain step9 step18} {
-        if {![dict exists $results $name $row]} {
-            set least ""
-            break
-        }
-        set verdict [dict get $results $name $row]
-        if {[catch {margin [dict get $verdict value] [dict get $verdict limit]} distance]} {
-            lappend failures "short $name: $row $distance"
-            set least ""
-            break
-        }
-        if {$least eq "" || $distance < [lindex $least 1]} {
-            set least [list $row $distance]
-        }
-    }
-    if {$least ne ""} {
-        lappend ranking [list $name {*}$least]
-    }
-}
-set ranking [lsort -real -index 2 $ranking]
-set walked [lrange $ranking 0 [expr {$walks - 1}]]
-
-# Run the walk at the picked combinations
-foreach pick $walked {
-    set name [lindex $pick 0]
-    enqueue "walk $name" [list signoff sim $config walk --corner $name --samples 0 -j 1 \
-        --out $work/walk/$name] $work/walk/$name.log
-}
-run_queue
-set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
-
-# Read the walk verdicts and figures
-set walk_results [dict create]
-foreach pick $walked {
-    set name [lindex $pick 0]
-    set log $work/walk/$name.log
-    set text [expr {[file exists $log] ? [slurp $log] : ""}]
-    set found [verdicts $text]
-    foreach row $walk_rows {
-        if {![dict exists $found $row]} {
-            lappend failures "walk $name: signoff printed no verdict for $row (see $log)"
+        set verdict [dict get $found $row]
+        if {![string is double -strict [dict get $verdict value]]} {
+            lappend failures "$bench $name: $row reads '[dict get $verdict value]', not a number"
             continue
         }
-        dict set walk_results $name $row [dict get $found $row]
+        dict set results $name $row $verdict
     }
-    dict set walk_results $name figures [bench_figures $text walk $name]
 }
 
 # Read the block decks
@@ -458,6 +441,147 @@ foreach job $finished {
         }
         dict set block_results $name $figure [dict get $values $figure]
     }
+}
+
+# Rank by the least step margin
+#
+# The walk judges every step's gain window, so take the least distance of
+# hg_gain, step9 and step18 inside the limits that signoff printed.
+set step_margins {}
+set step_rows [dict create]
+foreach name $names {
+    set least ""
+    foreach row {hg_gain step9 step18} {
+        if {![dict exists $results $name $row]} {
+            set least ""
+            break
+        }
+        set verdict [dict get $results $name $row]
+        if {[catch {margin [dict get $verdict value] [dict get $verdict limit]} distance]} {
+            lappend failures "short $name: $row $distance"
+            set least ""
+            break
+        }
+        if {$least eq "" || $distance < [lindex $least 1]} {
+            set least [list $row $distance]
+        }
+    }
+    if {$least eq ""} {
+        lappend failures "walk choice: no step margin at $name"
+        continue
+    }
+    lappend step_margins $name [lindex $least 1]
+    dict set step_rows $name $least
+}
+
+# Gather the extremes that add a walk
+#
+# Each must be read at every combination, because the worst of a part would
+# not be the sweep's worst. The detector error is the larger of its two levels.
+set extremes {}
+foreach {reason sense source figure} {
+        loop     min verdict loop_pm
+        noise    max verdict hg_nf
+        detector max block   detector_error} {
+    set pairs {}
+    foreach name $names {
+        if {$source eq "verdict" && [dict exists $results $name $figure]} {
+            lappend pairs $name [dict get $results $name $figure value]
+        } elseif {$source eq "block" && [dict exists $block_results $name amp1_error_db]
+                && [dict exists $block_results $name amp2_error_db]} {
+            lappend pairs $name [expr {max(abs([dict get $block_results $name amp1_error_db]),
+                abs([dict get $block_results $name amp2_error_db]))}]
+        } else {
+            lappend failures "walk choice: no $figure figure at $name, so no $reason walk"
+            set pairs {}
+            break
+        }
+    }
+    if {[llength $pairs]} {
+        lappend extremes $reason $sense $pairs
+    }
+}
+
+# Choose the walks
+if {[catch {::walks::choose $walks $step_margins $extremes} chosen]} {
+    lappend failures $chosen
+    set chosen [dict create]
+}
+set walked [dict keys $chosen]
+set reason_words {
+    steps    "least step margin"
+    loop     "least loop phase margin"
+    noise    "worst high-gain NF"
+    detector "largest detector block error"
+}
+set detector_levels {amp1_error_db "20 mV" amp2_error_db "75 mV"}
+
+# Give the reasons of one walk with the figures behind them
+proc reasons {name} {
+    global chosen reason_words step_rows block_results detector_levels
+    set words {}
+    foreach pair [dict get $chosen $name] {
+        lassign $pair reason value
+        switch -- $reason {
+            steps { set figure [format "%s, %.3f dB" [lindex [dict get $step_rows $name] 0] $value] }
+            loop { set figure [format "loop_pm %.2f deg" $value] }
+            noise { set figure [format "hg_nf %.3f dB" $value] }
+            detector {
+                set figure [format "%.3f dB" $value]
+                dict for {level amplitude} $detector_levels {
+                    set error [dict get $block_results $name $level]
+                    if {abs($error) == $value} {
+                        set figure [format "%+.3f dB at %s" $error $amplitude]
+                        break
+                    }
+                }
+            }
+        }
+        lappend words "[dict get $reason_words $reason] ($figure)"
+    }
+    return [join $words ", "]
+}
+puts "sweep: walks at [llength $walked] combinations"
+foreach name $walked {
+    puts "  $name: [reasons $name]"
+}
+
+# Run the walk at the chosen combinations
+foreach name $walked {
+    enqueue "walk $name" [list signoff sim $config walk --corner $name --samples 0 -j 1 \
+        --out $work/walk/$name] $work/walk/$name.log
+}
+run_queue
+set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
+
+# Read the walk verdicts and figures
+set walk_figures {hg_gain_db m9_gain_db m18_gain_db byp_gain_db}
+set walk_results [dict create]
+foreach name $walked {
+    set log $work/walk/$name.log
+    if {![file exists $log]} {
+        lappend failures "walk $name: no log at $log"
+        continue
+    }
+    set text [slurp $log]
+    foreach problem [run_problems $text walk $name] {
+        lappend failures "walk $name: $problem (see $log)"
+    }
+    set found [verdicts $text]
+    foreach row $walk_rows {
+        if {![dict exists $found $row]} {
+            lappend failures "walk $name: signoff printed no verdict for $row (see $log)"
+            continue
+        }
+        dict set walk_results $name $row [dict get $found $row]
+    }
+    set values [bench_figures $text walk $name]
+    foreach figure $walk_figures {
+        if {![dict exists $values $figure] || ![string is double -strict [dict get $values $figure]]} {
+            lappend failures "walk $name: no $figure in signoff's summary line (see $log)"
+        }
+    }
+    dict set walk_results $name figures $values
 }
 
 # Judge a block figure against its budget
@@ -505,6 +629,18 @@ lappend lines "over $samples mismatch samples for step9 and step18 and over both
 lappend lines "a row that signoff judged missed. The power row holds at typical only and is judged here against the same"
 lappend lines "30 mW. The iip3 and model benches were not run."
 
+# Name the walked combinations and the figure that chose each
+lappend lines ""
+lappend lines "The walk ran at [llength $walked] combinations, chosen from this sweep's figures: the $walks with the least"
+lappend lines "margin of hg_gain, step9 or step18, the least loop_pm, the worst hg_nf and the largest detector block error"
+lappend lines "(either level), each walked once."
+foreach name $walked {
+    lappend lines [format "  %-17s %s" $name [reasons $name]]
+}
+if {![llength $walked]} {
+    lappend lines "  none"
+}
+
 # Write the table of the short benches
 lappend lines ""
 set header [format %-17s Combination]
@@ -526,12 +662,16 @@ foreach name $names {
 
 # Write the walk lines
 lappend lines ""
-lappend lines "Walk at the [llength $walked] combinations with the least margin of hg_gain, step9 or step18 (signoff sim --samples 0)."
-set header [format "%-17s %-17s%9s%9s%9s%9s%9s%9s" Combination "Least margin" steps det_dB hg_dB m9_dB m18_dB byp_dB]
+lappend lines "Walk at the combinations named above (signoff sim --samples 0)."
+set header [format "%-17s %-17s%9s%9s%9s%9s%9s%9s" Combination "Step margin" steps det_dB hg_dB m9_dB m18_dB byp_dB]
 lappend lines $header [string repeat - [string length $header]]
-foreach pick $walked {
-    lassign $pick name row distance
-    set line [format "%-17s %-17s" $name [format "%s %.3f dB" $row $distance]]
+foreach name $walked {
+    set least ?
+    if {[dict exists $step_rows $name]} {
+        lassign [dict get $step_rows $name] row distance
+        set least [format "%s %.3f dB" $row $distance]
+    }
+    set line [format "%-17s %-17s" $name $least]
     foreach {verdict_row width} {function 9 detector 9} {
         if {[dict exists $walk_results $name $verdict_row]} {
             append line [cell [dict get $walk_results $name $verdict_row] $width]
@@ -539,8 +679,8 @@ foreach pick $walked {
             append line [format %${width}s "failed!"]
         }
     }
-    foreach figure {hg_gain_db m9_gain_db m18_gain_db byp_gain_db} {
-        set value ""
+    foreach figure $walk_figures {
+        set value "failed!"
         if {[dict exists $walk_results $name figures $figure]} {
             set value [dict get $walk_results $name figures $figure]
             if {[string is double -strict $value]} {
@@ -591,8 +731,7 @@ foreach name $names {
         }
     }
 }
-foreach pick $walked {
-    set name [lindex $pick 0]
+foreach name $walked {
     foreach row $walk_rows {
         if {[dict exists $walk_results $name $row] && [dict get $walk_results $name $row status] ne "met"} {
             set verdict [dict get $walk_results $name $row]
