@@ -51,18 +51,17 @@ Cvw_bp vcw vss 16f $ estimate: bottom plate
 
 * core cascode gate from replicas of M1 and M4
 * Mv carries about M1's current per finger, and the divider sets vcas at about
-* 1.6 times its Vgs. Mw, an M4 replica, sits between them, so Mv sees M1's Vds
+* 1.45 times its Vgs. Mw, an M4 replica, sits between them, so Mv sees M1's Vds
 * and vcas follows the level that the self-bias loop gives core_out.
-XMpc_1 vcg pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ three units, about 90 uA at tt
-XMpc_2 vcg pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
-XMpc_3 vcg pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
-XMw vcg vcg nvw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpc_1 vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ three units, about 90 uA at tt
+XMpc_2 vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMpc_3 vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+XMw vcas vcas nvw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMv nvw nvg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRv_1 vcg nvg vss sky130_fd_pr__res_high_po w=1.41 l=106
+XRv_1 vcas nvg vss sky130_fd_pr__res_high_po w=1.41 l=80
 XRv_2 nvg vss vss sky130_fd_pr__res_high_po w=1.41 l=181
 * The replicas' noise on vcas reached the output through M4 and cost 0.25 dB
-* of NF at ss_hot, so vcas is filtered to about 6 MHz.
-XRvf vcg vcas vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.8k
+* of NF at ss_hot with 0.8 pF, so vcas carries 5.4 pF.
 XCvc_1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvc_2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvc_3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
