@@ -384,19 +384,21 @@ figures from ``make sweep`` (doc/sweep.txt) unless another run is named.
        reference moves 7%. step18 leaves its window and the walk counts
        three steps at ss, -40 C, 1.62 V, low passives
      - breaks step18 and function in range
-     - open. A supply-proof bias holds the core current within 1.5 to
-       4.1% and passes DRC and LVS, but moves step18 to 16.7 dB at
-       ss_hot, so it is kept as a recorded attempt. step18 reads 16.62 to
-       19.67 dB over the sweep (bias-supply, sweep-step18)
-     - ``make margins`` (supply spread), ``make sweep``
+     - open. At ss, -40 C, 1.62 V the load diode's gate sits 0.05 V above
+       ground (pfet_01v8 threshold 1.12 V there), so no sink holds its
+       current. Three attempts in doc/attempts.md; the spread is +19.1 to
+       +47.6% on 65de180 (bias-supply)
+     - ``make margins`` (supply spread)
    * - K2
      - vcas follows the supply while core_out follows M1's Vgs, so M4 is
        in triode at ff, 85 C, 1.98 V
      - breaks hg_nf, eats gain margin
-     - open with K1. The recorded bias derives vcas from a tap of the vb
-       divider and keeps M1 and M4 0.24 and 0.30 V inside saturation at
-       44 corners (schematic)
-     - ``make margins``
+     - fixed. vcas is an M4 replica's Vgs above an M1 replica held at 1.45
+       times its Vgs, so it follows the level that the self-bias loop gives
+       core_out. The input devices keep 170 mV and M4 426 mV or more at all 44 corners
+       (65de180). High-gain gain is 12.86 dB at ff_lv_hot_low, under the 13 dB
+       aimed for (sweep-hg-gain)
+     - ``make margins``, ``make sweep``
    * - K3
      - M1's gate resistance (about 5.7 ohm) is in neither the kit model
        nor the extraction. With it, NF reads 4.27 dB at ss_hot
@@ -443,7 +445,83 @@ figures from ``make sweep`` (doc/sweep.txt) unless another run is named.
      - ``ac`` and ``noise``, schematic against extracted
 
 The same review found the self-bias loop, broken at vb, at 31 to 71 deg of
-phase margin. The gate resistors are now three and two times larger, and
-the loop bench (``signoff run``) reads 50.3, 50.1, 38.2 and 64.0 deg at tt,
-ss_hot, ss_cold and ff_cold. The row stays open with three recorded
-attempts (loop_pm, sweep-loop).
+phase margin. The gate resistors were made three and two times larger, and
+the loop is now closed by the vrl replica (W3 below).
+
+Review of the whole-range work
+------------------------------
+
+The landing that added the whole-range sweep, the supply decoupler and the
+larger gate resistors was reviewed on its netlists, sweep and attempts, and
+with short runs at combinations that the specification allows. The fix
+column gives the state on commit 65de180, with figures from ``make sweep``
+(doc/sweep.txt, core extracted) and ``make margins`` (doc/margins.txt,
+schematic) on that commit unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The tester's windows are absolute and widened by the detector's
+       whole allowance, so it passes parts whose steps are out of
+       specification
+     - production test passes bad parts
+     - open, for the tester's repair (review-W1)
+     - none yet
+   * - W2
+     - step18 spans 16.62 to 19.67 dB over the sweep. It follows M1's gm
+       times the poly resistance, the 18 dB divider's ratio against M3's
+       gate capacitance and the PMOS load's output resistance, and the bias
+       holds none of them
+     - breaks step18 in range
+     - open. A constant-gm reference of M1 replicas, a MOS part in the
+       dividers and a cascoded load each moved one cause and gave back S11,
+       NF or gain at the lock's corners (doc/attempts.md). step18 reads
+       16.70 to 19.80 dB, and gm times a bank unit -25.3 to +14.0% of its
+       tt value (sweep-step18, bias-gm-r, review-W2-load)
+     - ``make sweep``, ``make margins``
+   * - W3
+     - The self-bias loop has 38.2 deg at ss_cold and 36.9 deg at ss, -40 C,
+       1.98 V, high passives, because core_out's DC resistance (about
+       1.6 kohm, vrl floating) puts a second pole near 1 MHz
+     - the loop rings at -40 C
+     - fixed. A 1/24 replica of the load and input stack holds vrl at
+       core_out's DC level through about 200 ohm. The least margin is 77.8
+       deg at the lock's corners (signoff sim loop) and 76.6 deg over the
+       40 combinations, at ss_hv_cold_high
+     - ``loop`` in ``signoff run`` and ``make sweep``
+   * - W4
+     - The sweep walks only the step-margin combinations, so its worst loop
+       and detector cases are never walked
+     - hides walk failures
+     - fixed. The sweep also walks the least loop margin, the worst NF and
+       the largest detector block error (tools/walks.tcl). At 65de180 the
+       walk counts 4 steps at ss_hv_cold_high and 3 at the other 8 walked
+       combinations, and its detector error reaches 2.57 dB, which is
+       recorded and left for the detector's repair (sweep-step18,
+       sweep-detector)
+     - ``make sweep``, tests/meas/walks.test
+   * - W5
+     - The model's IIP3 is off by up to 3 dB
+     - model records wrong
+     - open, for the model's repair (review-W5)
+     - none yet
+   * - W6
+     - Hand-written numerics and a home-made job queue
+     - upkeep
+     - open, for the model's repair (review-W6)
+     - none yet
+   * - W7
+     - The recorded supply-proof mirror rests on a low-threshold PMOS, which
+       is not one of the specification's four devices
+     - an attempt that could not land
+     - fixed in the record. doc/attempts.md says that the attempt cannot
+       land, and every bias since uses the four devices only
+     - doc/attempts.md
+
