@@ -76,6 +76,11 @@ Xload out load detp detn bench_load
 
 .control
 set num_threads=1
+
+* integrate with gear
+* Trapezoidal integration stopped one mismatch sample at tt at the break before
+* bypass (time step 5e-23 s at vss), and gear moves the readings by under 0.02 dB.
+option method=gear
 save v(load) v(detp) v(detn) i(vdd) v(x1.core_out) v(out) v(brk) v(vdd)
 + v(x1.xcore.vrl) v(x1.xcore.d1) v(x1.xcore.g1) v(x1.xcore.g2) v(x1.xcore.g3)
 + v(x1.xbuffer.gate) v(x1.xdetector.sig_gate) v(x1.xdetector.sig_hold)

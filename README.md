@@ -6,7 +6,7 @@ kohstep is a single-ended wideband LNA hard macro on SKY130 for broadcast receiv
 RFIN --+--Cg1-- M1 --+
        +--C9 divider-- M2 --+-- M4 cascode --+-- core_out --Cc-- source follower --+-- OUT
        +--C18 divider-- M3 -+       |        |                                    |
-       |                  Mhold (break only) PMOS load, RL to vrl                 +-- detector --> DETP, DETN
+       |                  Mhold (break only) PMOS load, RL to vrl (replica)       +-- detector --> DETP, DETN
        +--[ Cfb, switched RF bank: hg, 9, 18 ]--------+                           |
        +--[ bypass attenuator, every bias off ]-----------------------------------+
  constant-gm bias with start-up --> load, cascode, buffer and detector currents
@@ -14,6 +14,8 @@ RFIN --+--Cg1-- M1 --+
 ```
 
 The antenna node sits at 0 V DC, so the bank switches get the full supply as gate drive. The feedback bank is DC-blocked by Cfb, M1 has its own coupling capacitor Cg1, and every input gate hangs through a large resistor on vb, a divider on core_out that closes the self-bias loop, while a switch at the gate grounds it outside its step. M1, M2 and M3 are the same 600/0.15 um device, so every step runs at one current density, and the 9 and 18 dB dividers are connected to the antenna node by their own switch only in their step. A step change keeps the load current on. Through the break a holding device (Mhold) carries it, and for about 350 ns after the make (up to 840 ns at ss_cold) a settling window shorts the new device's gate resistor, so the new device takes over while core_out stays at its level.
+
+RL returns to vrl, which a 1/24 replica of the load and the input stack holds at core_out's DC level, so core_out's DC resistance is near RL and the self-bias loop's second pole sits well above its crossover. The cascode gate vcas is an M4 replica's Vgs above an M1 replica held at 1.45 times its own Vgs, so it follows the level that the self-bias loop gives core_out rather than the supply.
 
 The core (lna_core, with its switches, bank and dividers) is drawn by `layout/lna_core.tcl` from the PDK's device generators, with the feedback bank and both dividers in common centroid. The bias, buffer and detector are schematics. The controller is routed by the stock OpenROAD flow but not yet placed in a macro layout.
 
@@ -125,8 +127,8 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | draws the core into build/layout/ and extracts it for simulation |
 | `make layout-png` | renders doc/lna_core_layout.png |
-| `make margins` | least Vds minus Vdsat of the signal path over the three amplifying steps, core and bias currents, and the core current's supply spread, at the lock's four corners and every combination of the sweep, schematic, into doc/margins.txt (`MARGINS_JOBS` sets the cores) |
-| `make sweep` | ac (5 mismatch samples), noise, stab, startup and loop, and the buffer and detector block decks, at all 40 combinations of process, supply, temperature and passives with the core extracted, then the walk at the 8 combinations closest to a step or gain limit, into doc/sweep.txt (`SWEEP_JOBS`, `SWEEP_CORNERS` and `SWEEP_WALKS` set the job count, a subset and the number of walks) |
+| `make margins` | least Vds minus Vdsat of the signal path over the three amplifying steps, core and bias currents, M1's gm times one feedback unit against tt, and the core current's supply spread, at the lock's four corners and every combination of the sweep, schematic, into doc/margins.txt (`MARGINS_JOBS` sets the cores, `MARGINS_CORNERS` a subset) |
+| `make sweep` | ac (5 mismatch samples), noise, stab, startup and loop, and the buffer and detector block decks, at all 40 combinations of process, supply, temperature and passives with the core extracted, then the walk at the 8 combinations closest to a step or gain limit and at the least loop margin, the worst NF and the largest detector block error, into doc/sweep.txt (`SWEEP_JOBS`, `SWEEP_CORNERS` and `SWEEP_WALKS` set the job count, a subset and the number of walks) |
 | `make detector-curve` | the typical detector transfer curve in data/ |
 | `make model-records` | the model's sweeps of gain, S11, NF and IIP3 in every step at tt, into doc/model_records.md |
 | `make curves` | the datasheet's curves at tt with the core extracted, into doc/*.png |

@@ -221,3 +221,6 @@ The replicas first set vcas at 1.59 times the M1 replica's Vgs, which holds M1 a
 
 ## Cascode gate hung under vrl
 To give M1 more of core_out's level than the replica ratio allows, vcas was first set as a diode of M4's density on a resistor to vrl, fed from the bias. The diode's current flows into vrl, so the resistor's drop put the diode's source above vrl instead of under it, vcas rose to the feed's limit, and M4 went into triode at tt (op bench, schematic). Holding the source under vrl needs a sink of its own at that node, with a current that tracks the feed, and it was not pursued. vcas stays on the replica ratio.
+
+## Walk stopped at the break before bypass
+In the .ci/run on d1ce2fa the walk of mismatch sample 5 at tt stopped at 3.81 us, at the break before bypass, with "Timestep too small" at vss (time step 5e-23 s), so the detector's mismatch row had no value. The same deck ran through with gear integration and with a 20 ps step, so trapezoidal integration ringing at the bond wires was the cause, not the circuit. The walk now integrates with gear. At tt and ss_cold its readings moved by under 0.02 dB and its CPU time did not change (signoff sim walk on d1ce2fa, both methods).
