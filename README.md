@@ -23,42 +23,42 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f21cf32 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every binding row of the specification is met at every corner. The self-bias loop's phase margin, a row of the project's own, is missed at ss_cold and stays in signoff/pending with three recorded attempts (doc/attempts.md), so the run ends SIGNOFF OPEN for kohstep.
+The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every row of the specification and the project's own loop row are met at every corner, and the run ends SIGNOFF PASS for kohstep. The figures outside the lock's corners that are still missed are listed in signoff/pending (see Sweep below).
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| High-gain gain, least over the band | ac | at least 12 dB | 14.6 dB | 14.3 dB | 14.2 dB | 13.6 dB |
-| S11, worst over the band and steps | ac | at most -7 dB | -9.4 dB | -7.7 dB | -7.9 dB | -10.7 dB |
-| 9 dB step, 20 mismatch samples | ac | 8 to 10 dB | 9.05 to 9.25 dB | 9.00 to 9.11 dB | 9.13 to 9.31 dB | 9.24 to 9.50 dB |
-| 18 dB step, 20 mismatch samples | ac | 17 to 19 dB | 17.41 to 17.83 dB | 17.16 to 17.33 dB | 17.72 to 18.06 dB | 17.86 to 18.46 dB |
+| High-gain gain, least over the band | ac | at least 12 dB | 15.0 dB | 14.7 dB | 14.6 dB | 13.8 dB |
+| S11, worst over the band and steps | ac | at most -7 dB | -9.5 dB | -7.7 dB | -8.1 dB | -10.6 dB |
+| 9 dB step, 20 mismatch samples | ac | 8 to 10 dB | 9.09 to 9.23 dB | 9.03 to 9.12 dB | 9.15 to 9.30 dB | 9.39 to 9.58 dB |
+| 18 dB step, 20 mismatch samples | ac | 17 to 19 dB | 17.53 to 17.93 dB | 17.29 to 17.46 dB | 17.81 to 18.14 dB | 18.40 to 18.99 dB |
 | Bypass gain over the band | ac | -6 to 0 dB | -4.7 to -2.9 dB | -5.1 to -3.0 dB | -5.0 to -3.0 dB | -4.4 to -2.8 dB |
-| High-gain NF at 500 MHz | noise | at most 4.0 dB | 3.31 dB | 3.93 dB | 3.06 dB | 2.91 dB |
-| High-gain IIP3 | iip3 | at least -12 dBm | -2.4 dBm | -6.7 dBm | -2.6 dBm | +2.9 dBm |
-| Rollet K, least over 10 MHz to 10 GHz | stab | above 1 | 1.29 | 1.24 | 1.27 | 1.36 |
+| High-gain NF at 500 MHz | noise | at most 4.0 dB | 3.38 dB | 3.99 dB | 3.08 dB | 3.09 dB |
+| High-gain IIP3 | iip3 | at least -12 dBm | +1.1 dBm | -6.9 dBm | -2.7 dBm | +3.7 dBm |
+| Rollet K, least over 10 MHz to 10 GHz | stab | above 1 | 1.29 | 1.24 | 1.27 | 1.31 |
 | Largest abs(delta) | stab | below 1 | 0.79 | 0.80 | 0.79 | 0.77 |
-| Self-bias loop phase margin, least over the three active steps | loop | at least 45 deg (project row) | 50.3 deg | 50.1 deg | 38.2 deg | 64.0 deg |
-| Supply current after start-up, 1 us and 1 ms ramps | startup | at least 2 mA | 14.4 mA | 12.9 mA | 9.5 mA | 15.2 mA |
-| Total power, high gain | startup | at most 30 mW | 25.9 mW | | | |
+| Self-bias loop phase margin, least over the three active steps | loop | at least 45 deg (project row) | 80.4 deg | 81.3 deg | 77.8 deg | 84.4 deg |
+| Supply current after start-up, 1 us and 1 ms ramps | startup | at least 2 mA | 14.8 mA | 13.3 mA | 9.8 mA | 15.6 mA |
+| Total power, high gain | startup | at most 30 mW | 26.7 mW | | | |
 | Steps working in the walk | walk | 4 | 4 | 4 | 4 | 4 |
-| Detector-derived gain error | walk | at most 1.5 dB | 0.21 dB | 0.85 dB | 0.79 dB | 1.16 dB |
-| Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.11 to 0.46 dB | | | |
-| Model against transistors, high-gain gain over the band | model | at most 0.5 dB | 0.080 dB | 0.098 dB | 0.085 dB | 0.095 dB |
+| Detector-derived gain error | walk | at most 1.5 dB | 0.21 dB | 0.84 dB | 0.91 dB | 1.13 dB |
+| Detector error, 20 mismatch samples | walk | at most 1.5 dB | 0.13 to 0.64 dB | | | |
+| Model against transistors, high-gain gain over the band | model | at most 0.5 dB | 0.102 dB | 0.125 dB | 0.115 dB | 0.087 dB |
 | Controller bench failures | rtl | 0 | 0 | | | |
 | Routing, antenna and unrouted-net violations | flow | 0 | 0 | | | |
 | Worst slack, slow corner (ss, 100 C, 1.60 V), 5% derate | flow | at least 0 | 0.239 ns | | | |
 | Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | flow | at least 0 | 0.161 ns | | | |
 
-The 18 dB step's IIP3, a stretch row, is +9.8 to +10.9 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 3.0 to 3.4 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
+The 18 dB step's IIP3, a stretch row, is +9.5 to +12.2 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 2.9 to 3.5 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
 
 The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md, made on the tree committed as b90497d, core extracted). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
 
-The margins aimed for at the worst corner are met for gain (1.56 dB) and power (4.1 mW) and for K (1.24 at ss_hot against 1.2). They are missed for NF (0.07 dB at ss_hot against 0.5 dB), S11 (0.69 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.16 dB inside its window at ss_hot against 0.3 dB) and the detector (0.34 dB at ff_cold against 0.5 dB).
+The margins aimed for at the worst corner are met for gain (1.77 dB), power (3.3 mW), K (1.24 at ss_hot against 1.2) and the loop (77.8 deg at ss_cold). They are missed for NF (0.006 dB at ss_hot against 0.5 dB), S11 (0.73 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.01 dB inside its window at ff_cold against 0.3 dB) and the detector (0.37 dB at ff_cold against 0.5 dB).
 
-The walk also prints the time from each make until core_out is within 10 mV of its level and until the no-signal reading is within 1 mV. At tt these are 812 and 616 ns in high gain, where the bias starts with the step and the tester waits 1 us, 181 and 290 ns in the 9 dB step and 185 and 298 ns in the 18 dB step. At ss_cold the 18 dB step is still outside those bands when the no-signal reading starts at 400 ns, and the detector error there is 0.79 dB. The largest excursion beyond the rails is 0.41 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current is 7.6 uA at tt.
+The walk also prints the time from each make until core_out is within 10 mV of its level and until the no-signal reading is within 1 mV. At tt these are 350 and 603 ns in high gain, where the bias starts with the step and the tester waits 1 us, 180 and 287 ns in the 9 dB step and 184 and 296 ns in the 18 dB step. At ss_cold the no-signal readings of the 9 and 18 dB steps settle only as the reading starts at 400 ns, and the detector error there is 0.91 dB. The largest excursion beyond the rails is 0.40 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current is 7.6 uA at tt.
 
 ### Drawn core
 
-`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.67 to 14.72 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 392 by 625 um.
+`signoff run signoff/kohstep_core.toml` checks the drawn core on its own: DRC clean in Magic and in the KLayout deck, LVS matched, capacitance extracted, the high-gain gain row met at every corner with the core extracted (13.87 to 15.18 dB), and the planted layout fault `tests/faults/divider_unit_dummy.patch` (one series unit of the 18 dB divider drawn as a dummy) caught by LVS. In the same `.ci/run` its last line is SIGNOFF PASS. The core is 394 by 639 um.
 
 ### Planted faults
 
@@ -69,23 +69,23 @@ The walk also prints the time from each make until core_out is within 10 mV of i
 | tests/faults/divider_unit_dummy.patch | one series unit of the 18 dB divider drawn as a dummy | LVS, in signoff/kohstep_core.toml |
 | tests/faults/code_one_clock.patch | a new step code taken on the first clock instead of two | logic_bench row (89 failures) |
 
-The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on f21cf32 every fault is caught. kohstep_core ends SIGNOFF PASS, and kohstep ends SIGNOFF OPEN because the loop's phase margin (loop_pm) is missed at ss_cold. signoff/pending prints that row, the sweep's misses outside the lock's corners and the open review findings, with their figures.
+The first two patch the schematic and the drawing together, so the extracted core still matches. In the `.ci/run` on 5aff346 every fault is caught, and both configurations end SIGNOFF PASS. signoff/pending prints the sweep's misses outside the lock's corners and the open review findings, with their figures.
 
 `signoff run --release` on both configurations, on a clean clone of a4c9d5e, reported SIGNOFF PASS for kohstep and for kohstep_core, with the release bars on and no check left unrun.
 
 ### Saturation margins
 
-`make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point over the three amplifying steps, with every block on its schematic, at the lock's four corners and the sweep's 40 combinations (doc/margins.txt, commit f21cf32). At the lock's corners the cascode M4 has 146 mV at tt, 181 mV at ss_hot, 342 mV at ss_cold and 212 mV at ff_cold, and the PMOS load 109 mV at ss_hot. M1 carries 8.77 mA (111.5 mS) at tt, 7.62 mA at ss_hot, 5.42 mA at ss_cold and 9.31 mA at ff_cold.
+`make margins` gives the least Vds minus Vdsat of the signal path (input device, cascode, PMOS load, follower and its sink) at the DC operating point over the three amplifying steps, with every block on its schematic, at the lock's four corners and the sweep's 40 combinations (doc/margins.txt, commit 65de180). The input devices keep 170 mV or more and M4 426 mV or more everywhere, because vcas now follows core_out's level. The PMOS load has 95 mV at ss_hot and falls to 9 mV at fs, 1.62 V, 85 C, low passives. M1 carries 8.69 mA (109.1 mS) at tt, 7.55 mA at ss_hot, 5.35 mA at ss_cold and 9.20 mA at ff_cold.
 
-Outside the lock's corners M4 leaves saturation at 1.98 V and 85 C (down to -55 mV at ff, 1.98 V, 85 C, high passives), and the core current moves 19 to 47% between 1.62 and 1.98 V, because the load reference follows the supply. Both are listed as bias-supply in signoff/pending, with the recorded supply-proof bias in doc/attempts.md.
+The same run prints M1's gm times one feedback unit, which spans -25.3% (sf, 1.62 V, -40 C, low passives) to +14.0% (fs, 1.98 V, 85 C, high passives) of its tt value, and the core current's supply spread, +19.1 to +47.6% from 1.62 to 1.98 V. Both are listed in signoff/pending (bias-gm-r, bias-supply) with three recorded attempts each in doc/attempts.md.
 
 ### Sweep
 
-`make sweep` runs the short benches at all 40 combinations of process, supply, temperature and passives with the core extracted, and the walk at the eight combinations nearest a step or gain limit, through `signoff sim tools/kohstep_sweep.toml`, and writes doc/sweep.txt. The run on commit f21cf32 took 18.7 minutes of wall time and 146 CPU minutes on 8 cores. Rollet K is 1.241 or more at every combination. signoff judged 43 misses, 14 of them the power row, which holds at typical only. The others are step18 (16.62 to 19.67 dB, out of its window at 9 combinations, and the walk counts 3 steps at all 8 walked), the self-bias loop's phase margin (36.9 to 44.5 degrees at 8 combinations, all at -40 C), high-gain NF (up to 4.10 dB at ff, 1.62 V, 85 C) and the detector (2.46 dB at ss, 1.62 V, -40 C, low passives). Each is listed in signoff/pending with its figures. A supply-proof bias that holds the core current within 5% is recorded in doc/attempts.md but not adopted, because it moves step18 under 17 dB at ss_hot.
+`make sweep` runs the short benches at all 40 combinations of process, supply, temperature and passives with the core extracted, and the walk at the eight combinations nearest a step or gain limit and at the least loop margin, the worst NF and the largest detector block error, through `signoff sim tools/kohstep_sweep.toml`, and writes doc/sweep.txt. The run on commit 65de180 took 30.0 minutes of wall time and 163 CPU minutes on 8 cores, while another run shared the cores. The self-bias loop keeps 76.6 deg or more and Rollet K 1.169 or more at every combination. signoff judged 46 misses, 15 of them the power row, which holds at typical only. The others are step18 (16.70 to 19.80 dB, out of its window at 12 combinations, and the walk counts 3 steps at 8 of the 9 walked), high-gain NF (up to 4.38 dB at ff, 1.62 V, 85 C) and the detector (2.57 dB at ff, 1.62 V, 85 C, low passives). Each is listed in signoff/pending with its figures, together with step9 above 9.7 dB and high-gain gain under 13 dB at three and one combinations.
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, and the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes. No run was made on 2 cores, where 177 CPU minutes would take about 90 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, and the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes. No run was made on 2 cores, where 183 CPU minutes would take about 95 minutes of wall time.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
@@ -97,7 +97,7 @@ The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall tim
 | model | 4 | about 45 s, most of it the core's two-tone runs |
 | rtl | 1 | a few seconds |
 | flow | 1 | about 90 s (72 s of wall time on 2 cores) |
-| faults | 3 in signoff/kohstep.toml, 1 in signoff/kohstep_core.toml | 139 s and 33 s of wall time |
+| faults | 3 in signoff/kohstep.toml, 1 in signoff/kohstep_core.toml | 165 s and 34 s of wall time |
 
 The core's extraction for simulation joins each device's fingers (layout/fingers.tcl). With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
 
