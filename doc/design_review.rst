@@ -384,9 +384,9 @@ figures from ``make sweep`` (doc/sweep.txt) unless another run is named.
        reference moves 7%. step18 leaves its window and the walk counts
        three steps at ss, -40 C, 1.62 V, low passives
      - breaks step18 and function in range
-     - open. At ss, -40 C, 1.62 V the load diode's gate sits 0.05 V above
-       ground (pfet_01v8 threshold 1.12 V there), so no sink holds its
-       current. Three attempts in doc/attempts.md; the spread is +19.1 to
+     - open. At 1.62 V the load diode holds the sink's pin 0.07 to 0.19 V
+       above ground (pfet_01v8 threshold 1.12 V at ss, -40 C), so no sink
+       holds its current. Three attempts in doc/attempts.md; the spread is +19.1 to
        +47.6% on 65de180 (bias-supply)
      - ``make margins`` (supply spread)
    * - K2

@@ -57,9 +57,9 @@ The 18 dB step depends on M1's gm times the bank's poly resistance, on the 18 dB
 
 | Attempt | Change (patch in doc/attempts/) | Figure | Cost |
 |---|---|---|---|
-| 1 | Constant-gm reference of M1 replicas (constant_gm_bias.patch without Rsh, see the next section) | step18 17.10 to 19.85 dB over the 40 combinations (ac, schematic, no samples), against 17.00 to 19.74 dB with the weak-inversion reference on 9850b97 | 1 mA of bias current, no narrowing |
+| 1 | Constant-gm reference of M1 replicas with the level-shifted load diode (constant_gm_bias.patch, attempt 3 of the next section) | step18 17.10 to 19.85 dB over the 40 combinations (ac, schematic, no samples), against 17.00 to 19.74 dB with the weak-inversion reference on 9850b97 | 1 mA of bias current, no narrowing |
 | 2 | A MOS part in each divider's series arm, at M3's length with its channel on the 0 V tap, and the MIM counts trimmed (9 dB 12 series, 14 shunt and 128 fingers, 18 dB 5, 14 and 48; divider_mos.patch) | the 500 MHz ratio spread over 12 combinations falls from 0.49 to 0.32 dB (9 dB) and from 0.59 to 0.29 dB (18 dB), schematic | S11 with the core extracted -7.04 dB at ss_hot, -7.004 dB at ss_cold and -6.82 dB at ff_hv_hot_high (from -7.69, -7.95 and -7.39 dB) |
-| 3 | Cascoded PMOS load (288 fingers of 5/0.3 um under 216 of 5/0.15 um) with its own cascode-gate diode, degeneration halved for headroom, vb at 0.98 of core_out (cascoded_load.patch, with vcas from the replicas of 8be18f5) | the load's output resistance 4.8 to 6.8 kohm at the lock's corners (op bench, schematic), 20 to 28 times RL | core extracted: step18 16.84 to 19.04 dB over 80 values, NF 3.99 dB and S11 -7.42 dB at ss_hot, high-gain gain 13.26 dB at ff_cold |
+| 3 | Cascoded PMOS load (288 fingers of 5/0.3 um under 216 of 5/0.15 um) with its own cascode-gate diode, degeneration halved for headroom, vb at 0.98 of core_out (cascoded_load.patch, with vcas from the replicas at 1.59 times the M1 replica's Vgs) | the load's output resistance 4.8 to 6.8 kohm at the lock's corners (op bench, schematic), 20 to 28 times RL | core extracted: step18 16.84 to 19.04 dB over 80 values, NF 3.99 dB and S11 -7.42 dB at ss_hot, high-gain gain 13.26 dB at ff_cold |
 
 In attempt 2 the rest of the spread is Miller multiplication of M3's Cgd through d1, whose gain followed the cascode's Vds from 1.5 to 2.9 while M4 fell into triode at 1.98 V and 85 C, and no passive series element can follow it. A smaller MOS part (11, 12 and 96 fingers, 4, 11 and 48) won back about half the S11 loss and left 0.34 dB of spread. Matching the ratio by swamping Cgg needs a 2.3 pF series arm, which S11 cannot afford. In attempt 3 the halved degeneration raised the load's noise, and the cascode's drain and source rails added about 210 fF between core_out and the cascode node in the drawing. At ff_cold the NMOS stack (M1 and M4 at L = 0.15 um, 62 ohm each) gives only about 0.6 kohm, so the PMOS cascode alone cannot make the effective load RL. The step stays open in signoff/pending (sweep-step18) with the sweep's figures.
 
@@ -71,13 +71,13 @@ A beta multiplier holds gm times Rs for its own devices, so attempt 1 built the 
 |---|---|---|---|
 | 1 | The reference above, sink of nine cascoded units, ibc loaded by a resistor (constant_gm_bias.patch without Rsh) | the unit -19.5% (ff_lv_cold_low) to +8.1% (ss_hv_hot_high), M1 -29.3% (sf_lv_cold_low) to +12.5% (ss_hv_hot_high) | about 1 mA, the core holds ibp at 0.07 to 0.19 V at 1.62 V, so the sink is in triode |
 | 2 | K from 8 to 256 and unit densities from 37.5 to 300 uA per finger, solved from the unit's and K side's device tables over the 44 corners | best -14% to +8%, at K of 64 to 128 | analysis from tables, not run in the macro |
-| 3 | As 1, with the load diode's gate 0.3 V under its drain through a 16 kohm resistor that carries the ibc sink's current (constant_gm_bias.patch) | ibp at 0.22 V at ss_cold and 0.27 V at ss_hot, the sink still in triode; step18 as in attempt 1 of the previous section | not adopted |
+| 3 | As 1, with the load diode's gate 0.3 V under its drain through a 16 kohm resistor that carries the ibc sink's current (constant_gm_bias.patch) | ibp at 0.22 V at ss_cold and 0.27 V at ss_hot, the sink still in triode; step18 as in attempt 1 of the previous section | not adopted, no narrower step18 |
 
 M1's density puts the unit in moderate inversion (gm/Id about 12.5 /V, Vgs - Vth about 0.1 V at tt), and a K large enough for matching puts the K side in weak inversion. The drop across Rs then hardly moves with current, so the current goes as about 1/R and the unit's gm as about R^-0.55. The passive corner alone moves gm times R by about 7%, and ff at -40 C adds 15 to 19%. The figure stays open in signoff/pending (bias-gm-r).
 
 ## Core current over the supply (within 5% from 1.62 to 1.98 V)
 
-M1 carries what the load mirror sets, N times the current that the reference's sink pulls from the load diode. At ss, -40 C and 1.62 V the load diode's gate sits 0.05 to 0.07 V above ground, because pfet_01v8 at L = 0.45 um has a threshold of 1.12 V there (1.15 V at L = 1 um, 0.88 V at L = 0.15 um, op of single devices) and the diode also carries the degeneration drop. No sink holds its current there, so the current follows the supply through the sink's triode region (+19 to +47% in make margins on f21cf32).
+M1 carries what the load mirror sets, N times the current that the reference's sink pulls from the load diode. At 1.62 V the load diode holds the sink's pin only 0.07 to 0.19 V above ground, because pfet_01v8 at L = 0.45 um has a threshold of 1.12 V at ss, -40 C (1.15 V at L = 1 um, 0.88 V at L = 0.15 um, op of single devices) and the diode also carries the degeneration drop. No sink holds its current there, so the current follows the supply through the sink's triode region (+19 to +47% in make margins on f21cf32).
 
 | Attempt | Change | Figure | Cost |
 |---|---|---|---|
