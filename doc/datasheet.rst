@@ -115,12 +115,12 @@ Test mode lets a tester read the gain of every step from ``detp`` minus ``detn``
      - high gain
      -
 
-Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every later pulse before the no-signal reading. In each step, subtract the no-signal reading from the tone reading and read the difference through the typical transfer curve (data/detector_curve.tsv, plotted below) to get the peak amplitude on ``out``, and so the step's gain. The tester procedure in tester/ gives each step's expected reading, its limits and the supply-current window that catches a dead input device. Leave test mode in bypass with ``step[1:0]`` at 11.
+Allow about 1 us after pulse 2 for the bias to start, and 400 ns after every later pulse before the no-signal reading. In each step, subtract the no-signal reading from the tone reading and read the difference through the typical transfer curve (data/detector_curve.tsv, plotted below) to get the peak amplitude on ``out``, and so the step's gain. On slow, cold parts the derived gain can be more than 1.5 dB from the step's gain in high gain and in the 18 dB step. The tester procedure in tester/ gives each step's expected reading, its limits and the supply-current window that catches a dead input device. Leave test mode in bypass with ``step[1:0]`` at 11.
 
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). A row with mismatch samples gives the range over its 20 samples. The margin is the least distance from the limit over every corner and sample. In the netlist column, "schematic" is the label that the sign-off gives a run in which any block is a schematic. In every bench of the macro, the core (lna_core, with its switches, bank and dividers) is its capacitance-only extraction and the bias, buffer and detector are schematics. The model row compares the Verilog-A model with that same netlist. The logic rows come from the RTL bench and the routed controller.
+The table gives every row of the specification at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). A row with mismatch samples gives the range over its 20 samples. The detector's mismatch samples are run at tt only, and the detector row fails over mismatch at ss_cold. The 18 dB step at ff_cold fails on some mismatch samples other than those in the table. The margin is the least distance from the limit over every corner and sample. In the netlist column, "schematic" is the label that the sign-off gives a run in which any block is a schematic. In every bench of the macro, the core (lna_core, with its switches, bank and dividers) is its capacitance-only extraction and the bias, buffer and detector are schematics. The model row compares the Verilog-A model with that same netlist. The logic rows come from the RTL bench and the routed controller.
 
 .. results begin
 

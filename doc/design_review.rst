@@ -27,7 +27,8 @@ Findings against the plan
      - breaks step18
      - PMOS load mirrored from the constant-gm reference, RL returned to vrl
        (40 pF, no DC path)
-     - ``ac`` step rows, met at every corner with 20 samples each, extracted
+     - ``ac`` step rows, met at every corner on the sign-off's 20 samples
+       each, extracted; step18 fails at ff_cold on other samples (W8)
    * - R2
      - The bench's 1 uF load coupling never charges in a transient
      - breaks power and function
@@ -314,8 +315,9 @@ review's own.
        8.7 mV (tt, high gain), which lands in the no-signal segment at
        ss_hot and ff_cold
      - budget
-     - not changed; the detector row is met at every corner with the
-       readings as they are
+     - not changed; the detector row is met at every corner on the
+       sign-off's runs with the readings as they are, and fails over
+       mismatch at ss_cold (W8)
      - ``walk``; its settling figures stop at the start of the no-signal
        segment
    * - D4
@@ -524,4 +526,11 @@ schematic) on that commit unless another run is named.
      - fixed in the record. doc/attempts.md says that the attempt cannot
        land, and every bias since uses the four devices only
      - doc/attempts.md
+   * - W8
+     - Over mismatch the detector row fails at ss_cold in high gain and
+       the 18 dB step (schematic), and step18 fails at ff_cold on samples
+       other than the sign-off's
+     - breaks two rows
+     - open (detector-mismatch, sweep-step18)
+     - none in CI
 

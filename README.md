@@ -23,7 +23,7 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. Every row of the specification and the project's own loop row are met at every corner, and the run ends SIGNOFF PASS for kohstep. The figures outside the lock's corners that are still missed are listed in signoff/pending (see Sweep below).
+The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. On the sign-off's samples every row of the specification and the project's own loop row are met at every corner, and the run ends SIGNOFF PASS for kohstep. Over the specified mismatch they are not all met: the detector row fails over mismatch at ss_cold, in high gain and the 18 dB step, and the 18 dB step at ff_cold, 0.009 dB inside its limit on the sign-off's samples, fails on other mismatch samples (detector-mismatch and sweep-step18 in signoff/pending). The figures outside the lock's corners that are still missed are listed in signoff/pending (see Sweep below).
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -48,11 +48,13 @@ The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signo
 | Worst slack, slow corner (ss, 100 C, 1.60 V), 5% derate | flow | at least 0 | 0.239 ns | | | |
 | Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | flow | at least 0 | 0.161 ns | | | |
 
+The detector's 20 mismatch samples are run at tt only, so the row above gives no mismatch range at the other corners, and the detector row fails over mismatch at ss_cold.
+
 The 18 dB step's IIP3, a stretch row, is +9.5 to +12.2 dBm over the four corners. The two-tone deck reads high gain at -35 and -30 dBm and the 18 dB step at -21 and -18 dBm, where the products grow at 2.9 to 3.5 dB/dB at every corner, and it runs each level for 1.8 us, because the tones shift the self-bias loop, which rings for over a microsecond at ss. The S11 stretch row (-10 dB) is missed at three corners.
 
 The model row fits the Verilog-A model (model/kohstep_lna.va) at each corner from block simulations of the core, its bias and the buffer, then compares its high-gain gain with the whole macro on transistors. The flow's slack is that of hold at both corners, and setup has 3.07 ns at the slow corner. `make model-records` sweeps the model at tt over the band in every step (doc/model_records.md, made on the tree committed as b90497d, core extracted). There the model's gain is within 0.08 dB of the transistors in every step and its high-gain NF within 0.1 dB, but its IIP3 reads 1.1 dB low in high gain and about 3 dB low in the 18 dB step.
 
-The margins aimed for at the worst corner are met for gain (1.77 dB), power (3.3 mW), K (1.24 at ss_hot against 1.2) and the loop (77.8 deg at ss_cold). They are missed for NF (0.006 dB at ss_hot against 0.5 dB), S11 (0.73 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.01 dB inside its window at ff_cold against 0.3 dB) and the detector (0.37 dB at ff_cold against 0.5 dB).
+The margins aimed for at the worst corner are met for gain (1.77 dB), power (3.3 mW), K (1.24 at ss_hot against 1.2) and the loop (77.8 deg at ss_cold). They are missed for NF (0.006 dB at ss_hot against 0.5 dB), S11 (0.73 dB at ss_hot against 2 dB, listed as review-L8 with three recorded attempts in doc/attempts.md), the 18 dB step (0.01 dB inside its window at ff_cold on the sign-off's samples against 0.3 dB, and failing on other samples) and the detector (0.37 dB at ff_cold against 0.5 dB).
 
 The walk also prints the time from each make until core_out is within 10 mV of its level and until the no-signal reading is within 1 mV. At tt these are 350 and 603 ns in high gain, where the bias starts with the step and the tester waits 1 us, 180 and 287 ns in the 9 dB step and 184 and 296 ns in the 18 dB step. At ss_cold the no-signal readings of the 9 and 18 dB steps settle only as the reading starts at 400 ns, and the detector error there is 0.91 dB. The largest excursion beyond the rails is 0.40 V at tt, on the follower's gate at the first make, above the 0.3 V aimed for. After the tester leaves test mode in bypass with the step pins at 11, the supply current is 7.6 uA at tt.
 
