@@ -101,7 +101,7 @@ The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall tim
 | flow | 1 | about 90 s (72 s of wall time on 2 cores) |
 | faults | 3 in signoff/kohstep.toml, 1 in signoff/kohstep_core.toml | 165 s and 34 s of wall time |
 
-The core's extraction for simulation joins each device's fingers (layout/fingers.tcl). With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
+The core's extraction for simulation joins each device's fingers (layout/fingers.tcl) and writes the parasitic capacitors sorted by their nets and values, because Magic writes them in an order that changes from one extraction to the next, and the order changes the time steps that ngspice takes. With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
 
 ## Set-up
 
