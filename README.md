@@ -23,7 +23,7 @@ The core (lna_core, with its switches, bank and dividers) is drawn by `layout/ln
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. On the sign-off's samples every row of the specification and the project's own loop row are met at every corner, and the run ends SIGNOFF PASS for kohstep. Over the specified mismatch they are not all met: the detector row fails over mismatch at ss_cold, in high gain and the 18 dB step, and the 18 dB step at ff_cold, 0.009 dB inside its limit on the sign-off's samples, fails on other mismatch samples (detector-mismatch and sweep-step18 in signoff/pending). The figures outside the lock's corners that are still missed are listed in signoff/pending (see Sweep below).
+The figures below come from `.ci/run` on a clean clone of commit 5aff346 (`signoff run signoff/kohstep.toml`, its run's spec/values.csv; the `.ci/run` on 864f7c0, with the extracted capacitors in sorted order, gave the same datasheet table), with the core extracted from its layout (capacitance only, `make layout`) and the bias, buffer and detector on their schematics. signoff labels these rows "met on the schematic" because the other blocks are schematics, and its report names lna_core as the one cell simulated from its extraction. On the sign-off's samples every row of the specification and the project's own loop row are met at every corner, and the run ends SIGNOFF PASS for kohstep. Over the specified mismatch they are not all met: the detector row fails over mismatch at ss_cold, in high gain and the 18 dB step, and the 18 dB step at ff_cold, 0.009 dB inside its limit on the sign-off's samples, fails on other mismatch samples (detector-mismatch and sweep-step18 in signoff/pending). The figures outside the lock's corners that are still missed are listed in signoff/pending (see Sweep below).
 
 | Row | Bench | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -87,15 +87,17 @@ The same run prints M1's gm times one feedback unit, which spans -25.3% (sf, 1.6
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, and the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes. No run was made on 2 cores, where 183 CPU minutes would take about 95 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes, and the one on 864f7c0, alone, 32.8 minutes and 206 CPU minutes, over the aim of about 200 CPU minutes with the same circuits and benches (the failed run on 92a974d took 33.0 minutes and 207 CPU minutes). No run was made on 2 cores, where 206 CPU minutes would take about 103 minutes of wall time.
+
+The iip3 and walk times below are the wall times of each run in the `.ci/run` on 864f7c0, where each ngspice run takes one thread and the runs share the 8 cores; the other rows come from earlier runs.
 
 | Bench | Runs in `signoff run` | CPU per run |
 |---|---|---|
 | ac | 84 (four corners, 20 samples each for the step rows) | about 2 s |
 | noise, stab | 4 each | about 3 s |
-| iip3 | 4 | about 4 minutes, 7.2 us simulated |
+| iip3 | 4 | 5.6 to 6.1 minutes, 7.2 us simulated |
 | startup | 8 (two ramps at four corners) | up to 10 s |
-| walk | 24 (four corners, 20 samples at tt) | about 4 to 5 minutes, 4.9 us simulated |
+| walk | 24 (four corners, 20 samples at tt) | 6.2 to 7.2 minutes, 4.9 us simulated |
 | model | 4 | about 45 s, most of it the core's two-tone runs |
 | rtl | 1 | a few seconds |
 | flow | 1 | about 90 s (72 s of wall time on 2 cores) |

@@ -144,4 +144,4 @@ To give M1 more of core_out's level than the replica ratio allows, vcas was firs
 ## Walk stopped at the break before bypass
 In the .ci/run on d1ce2fa the walk of mismatch sample 5 at tt stopped at 3.81 us, at the break before bypass, with "Timestep too small" at vss (time step 5e-23 s), so the detector's mismatch row had no value. The same deck ran through with gear integration and with a 20 ps step, and the walk moved to gear. At tt and ss_cold its readings moved by under 0.02 dB and its CPU time did not change (signoff sim walk on d1ce2fa, both methods).
 
-In the .ci/run on 92a974d, with gear, sample 19 at tt stopped the same way at the same instant, 3.9 ns after the bypass make, where the controller's outputs change; vss moved by no more than 0.1 mV there, so the circuit was not ringing. That sample had run through in earlier runs of the same circuit: Magic writes the extracted capacitors in an order that changes from one extraction to the next (two `make layout` runs of one tree gave the same devices and capacitors in another order), and the matrix order decides whether ngspice's step control gets through the event. layout/fingers.tcl now writes the capacitors sorted by nets and value, so one layout gives one netlist. With the sorted order the same sample's deck runs through and leaves bypass at 5.90 uA, as it does with the first order and reltol of 1e-4 (ngspice on copies of that run's deck; 1e-4 took 40% more CPU time and was not kept).
+In the .ci/run on 92a974d, with gear, sample 19 at tt stopped the same way at the same instant, 3.9 ns after the bypass make, where the controller's outputs change; vss moved by no more than 0.1 mV there, so the circuit was not ringing. That sample had run through in earlier runs of the same circuit: Magic writes the extracted capacitors in an order that changes from one extraction to the next (two `make layout` runs of one tree gave the same devices and capacitors in another order), and the matrix order decides whether ngspice's step control gets through the event. layout/fingers.tcl now writes the capacitors sorted by nets and value, so one layout gives one netlist. With the sorted order the same sample's deck runs through and leaves bypass at 5.90 uA, as it does with the first order and reltol of 1e-4 (ngspice on copies of that run's deck; 1e-4 took about a third more CPU time and was not kept).
