@@ -8,8 +8,10 @@
 # Magic writes the parasitic capacitors in an order that changes from one
 # extraction to the next, and the order of the matrix then changes the time
 # steps that ngspice takes. Each capacitor is written with its two nets in
-# sorted order and the capacitors in sorted order, so one layout always gives
-# one netlist.
+# sorted order and the capacitors in sorted order. Two extractions of one
+# layout can also differ in the sixth digit of a capacitor (9.49852 against
+# 9.49853 fF), which was enough to stop a walk, so each value is written to
+# four significant digits (under 0.01% from the extracted value).
 proc number {text} {
     set scale {k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {[regexp {^([-0-9.eE+]+)([kmunpf]?)$} $text -> value suffix]} {
@@ -30,7 +32,8 @@ while {[gets $in line] >= 0} {
         if {[llength $capacitors] == 0} {
             lappend lines [list CAPACITORS]
         }
-        lappend capacitors [list {*}[lsort [list $first $second]] $value [string trim $rest]]
+        set rounded [format %.4gf [expr {[number $value] * 1e15}]]
+        lappend capacitors [list {*}[lsort [list $first $second]] $rounded [string trim $rest]]
         continue
     }
     if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) (.*)$} $line -> drain gate source bulk model params]} {

@@ -87,7 +87,7 @@ The same run prints M1's gm times one feedback unit, which spans -25.3% (sf, 1.6
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes, and the one on 864f7c0, alone, 32.8 minutes and 206 CPU minutes, over the aim of about 200 CPU minutes with the same circuits and benches (the failed run on 92a974d took 33.0 minutes and 207 CPU minutes). No run was made on 2 cores, where 206 CPU minutes would take about 103 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes, and the one on 864f7c0, alone, 32.8 minutes and 206 CPU minutes, over the aim of about 200 CPU minutes with the same circuits and benches (the failed runs on 92a974d and 7b2717f took 33.0 and 32.6 minutes and 207 and 205 CPU minutes). No run was made on 2 cores, where 206 CPU minutes would take about 103 minutes of wall time.
 
 The iip3 and walk times below are the wall times of each run in the `.ci/run` on 864f7c0, where each ngspice run takes one thread and the runs share the 8 cores; the other rows come from earlier runs.
 
@@ -103,7 +103,7 @@ The iip3 and walk times below are the wall times of each run in the `.ci/run` on
 | flow | 1 | about 90 s (72 s of wall time on 2 cores) |
 | faults | 3 in signoff/kohstep.toml, 1 in signoff/kohstep_core.toml | 165 s and 34 s of wall time |
 
-The core's extraction for simulation joins each device's fingers (layout/fingers.tcl) and writes the parasitic capacitors sorted by their nets and values, because Magic writes them in an order that changes from one extraction to the next, and the order changes the time steps that ngspice takes. With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
+The core's extraction for simulation joins each device's fingers (layout/fingers.tcl) and writes the parasitic capacitors sorted by their nets and values, because Magic writes them in an order that changes from one extraction to the next, and the order changes the time steps that ngspice takes. It also writes each capacitor to four significant digits, because two extractions can differ in a value's sixth digit, and that alone stopped the walk of one mismatch sample at tt at the bypass make (design notes, walk stopped at the break before bypass; walk-event-step in signoff/pending). With one device a finger, as signoff's own extraction gives it, a walk run took more than 10 CPU minutes.
 
 ## Set-up
 

@@ -144,4 +144,6 @@ To give M1 more of core_out's level than the replica ratio allows, vcas was firs
 ## Walk stopped at the break before bypass
 In the .ci/run on d1ce2fa the walk of mismatch sample 5 at tt stopped at 3.81 us, at the break before bypass, with "Timestep too small" at vss (time step 5e-23 s), so the detector's mismatch row had no value. The same deck ran through with gear integration and with a 20 ps step, and the walk moved to gear. At tt and ss_cold its readings moved by under 0.02 dB and its CPU time did not change (signoff sim walk on d1ce2fa, both methods).
 
-In the .ci/run on 92a974d, with gear, sample 19 at tt stopped the same way at the same instant, 3.9 ns after the bypass make, where the controller's outputs change; vss moved by no more than 0.1 mV there, so the circuit was not ringing. That sample had run through in earlier runs of the same circuit: Magic writes the extracted capacitors in an order that changes from one extraction to the next (two `make layout` runs of one tree gave the same devices and capacitors in another order), and the matrix order decides whether ngspice's step control gets through the event. layout/fingers.tcl now writes the capacitors sorted by nets and value, so one layout gives one netlist. With the sorted order the same sample's deck runs through and leaves bypass at 5.90 uA, as it does with the first order and reltol of 1e-4 (ngspice on copies of that run's deck; 1e-4 took about a third more CPU time and was not kept).
+In the .ci/run on 92a974d, with gear, sample 19 at tt stopped the same way at the same instant, 3.9 ns after the bypass make, where the controller's outputs reach the analog side. vss moved by no more than 0.1 mV there, so the circuit was not ringing; the step of 5e-23 s is below the resolution of the time near 4 us, which points at an event time one step of resolution ahead of the analog time (ngspice cuts its step to reach an event's temporary breakpoint, with no least interval). That sample had run through in earlier runs of the same circuit. Magic writes the extracted capacitors in an order that changes from one extraction to the next, so layout/fingers.tcl now writes them sorted, and the .ci/run on 864f7c0 passed. In the .ci/run on 7b2717f the same sample stopped again: two extractions of one tree also differ in the sixth digit of a few capacitors (9.49852 against 9.49853 fF), and that was enough. Each capacitor is now written to four significant digits, and two extractions give one netlist.
+
+On copies of the 7b2717f deck, ngspice's iteration limit (itl4 of 100) and rshunt did not help, a reltol of 1e-4 did at about a third more CPU time, and the trapezoidal rule ran it through with readings within 0.01 dB of gear's (det_error_db 0.200 against 0.201, gear on a copy with the capacitors sorted). A deck that ran again with the trapezoidal rule when gear stopped finished the sample, but signoff reads the stop in the run's log and gives the run no value, so it was not kept. The walk's stop at a controller event is left open (walk-event-step in signoff/pending).
