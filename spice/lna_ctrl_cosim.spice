@@ -22,7 +22,11 @@ ain [in_clk in_rst_n in_test_en in_step0 in_step1]
 actrl [d_clk d_rst_n d_test_en d_step0 d_step1]
 + [d_g_hg d_g_m9 d_g_m18 d_f_hg d_f_m9 d_f_m18 d_byp d_byp_b
 +  d_bias_en d_buf_en d_det_en d_brk d_step_now0 d_step_now1] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lna_ctrl.vvp"]
+* The outputs leave d_cosim 1.1 ns after the netlist makes them. With the
+* default 1 ns, the walk of mismatch sample 19 at tt stopped at the bypass
+* make with a time step below the time's resolution, and with the
+* trapezoidal rule sample 5 did; with 1.1 ns both run through.
+.model ctrl_logic d_cosim delay=1.1e-9 simulation="ivlng" sim_args=["$ROOT/build/logic/lna_ctrl.vvp"]
 
 * Convert back to supply levels
 aout [d_g_hg d_g_m9 d_g_m18 d_f_hg d_f_m9 d_f_m18 d_byp d_byp_b

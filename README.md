@@ -87,7 +87,7 @@ The same run prints M1's gm times one feedback unit, which spans -25.3% (sf, 1.6
 
 ### CPU time
 
-The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes, and the one on 864f7c0, alone, 32.8 minutes and 206 CPU minutes, over the aim of about 200 CPU minutes with the same circuits and benches (the failed runs on 92a974d and 7b2717f took 33.0 and 32.6 minutes and 207 and 205 CPU minutes). No run was made on 2 cores, where 206 CPU minutes would take about 103 minutes of wall time.
+The `.ci/run` on commit 6cbd477, alone on 8 cores, took 24.8 minutes of wall time and 160 CPU minutes (user and system time of the whole run). The one on a4c9d5e shared the 8 cores with the release run and took 51.3 minutes of wall time and 194 CPU minutes, so CPU time grows when the machine is loaded. The one on 8de5ca0, alone, took 25.3 minutes and 161 CPU minutes, the one on 382d1dd 25.6 minutes and 159 CPU minutes, the one on f21cf32 27.6 minutes and 177 CPU minutes, the one on 4cb0c49, with the same circuits, 24.9 minutes and 161 CPU minutes, the one on 5aff346, alone, 28.7 minutes and 183 CPU minutes, and the one on 864f7c0, alone, 32.8 minutes and 206 CPU minutes, over the aim of about 200 CPU minutes with the same circuits and benches (the failed runs on 92a974d, 7b2717f and 6d0ca16 took 33.0, 32.6 and 32.6 minutes and 207, 205 and 206 CPU minutes). No run was made on 2 cores, where 206 CPU minutes would take about 103 minutes of wall time.
 
 The iip3 and walk times below are the wall times of each run in the `.ci/run` on 864f7c0, where each ngspice run takes one thread and the runs share the 8 cores; the other rows come from earlier runs.
 

@@ -146,4 +146,4 @@ In the .ci/run on d1ce2fa the walk of mismatch sample 5 at tt stopped at 3.81 us
 
 In the .ci/run on 92a974d, with gear, sample 19 at tt stopped the same way at the same instant, 3.9 ns after the bypass make, where the controller's outputs reach the analog side. vss moved by no more than 0.1 mV there, so the circuit was not ringing; the step of 5e-23 s is below the resolution of the time near 4 us, which points at an event time one step of resolution ahead of the analog time (ngspice cuts its step to reach an event's temporary breakpoint, with no least interval). That sample had run through in earlier runs of the same circuit. Magic writes the extracted capacitors in an order that changes from one extraction to the next, so layout/fingers.tcl now writes them sorted, and the .ci/run on 864f7c0 passed. In the .ci/run on 7b2717f the same sample stopped again: two extractions of one tree also differ in the sixth digit of a few capacitors (9.49852 against 9.49853 fF), and that was enough. Each capacitor is now written to four significant digits, and two extractions give one netlist.
 
-On copies of the 7b2717f deck, ngspice's iteration limit (itl4 of 100) and rshunt did not help, a reltol of 1e-4 did at about a third more CPU time, and the trapezoidal rule ran it through with readings within 0.01 dB of gear's (det_error_db 0.200 against 0.201, gear on a copy with the capacitors sorted). A deck that ran again with the trapezoidal rule when gear stopped finished the sample, but signoff reads the stop in the run's log and gives the run no value, so it was not kept. The walk's stop at a controller event is left open (walk-event-step in signoff/pending).
+On copies of the 7b2717f deck, ngspice's iteration limit (itl4 of 100) and rshunt did not help, a reltol of 1e-4 did at about a third more CPU time, and the trapezoidal rule ran it through with readings within 0.01 dB of gear's (det_error_db 0.200 against 0.201, gear on a copy with the capacitors sorted). A deck that ran again with the trapezoidal rule when gear stopped finished the sample, but signoff reads the stop in the run's log and gives the run no value, so it was not kept. With the capacitors rounded, sample 19 stopped in every run (.ci/run on 6d0ca16), and with the trapezoidal rule sample 5 stopped instead. d_cosim now hands the controller's outputs over 1.1 ns after the netlist makes them instead of its default 1 ns, a shift that the circuit does not see, and samples 19 and 5 run through with gear (ngspice on copies of that run's decks). That choice rests on those two samples, so the walk's stop at a controller event is left open (walk-event-step in signoff/pending).
